@@ -1,14 +1,19 @@
-* lewsc dcgain: DC gain from full-scale steps of +-0.3 V differential
+* lewsc dcgain: DC gain from two settled levels of +-0.3 V differential
 .include filter.inc
 .include fixture.inc
 
 .param vdd=1.2
-.param t_en=2u settle=70u window=10u level=0.3
-.param t_high={t_en + 6u + settle + window}
-.param t_low={t_high + settle + window}
+* The input sits at +level from the start, so the first level grows out of the precharged state
+* once pre ends (en at t_en, two synchroniser cycles, four of pre). Each level is extrapolated to
+* its final value from its clock samples (post.py), so settle only needs to hold enough of the
+* decaying transient for the fit.
+.param t_en=2u t_run={t_en + 6u} settle=20u level=0.3
+.param t_high={t_run + settle}
+.param t_low={t_high + settle}
+.csparam t_run={t_run}
+.csparam settle={settle}
 .csparam t_high={t_high}
 .csparam t_low={t_low}
-.csparam window={window}
 .csparam level={level}
 
 bdiff diff 0 v = time < t_high ? level : -level
@@ -28,15 +33,13 @@ set wr_vecnames
 option numdgt=7
 wrdata dcgain.txt v(outp) v(outn)
 
-* measurement windows for the post script
-let high_from = t_high - window
-let low_from = t_low - window
+* levels for the post script
 let step = 2*level
 echo "clock_period = 1e-6" > dcgain.times
 echo "sample_offset = -2e-9" >> dcgain.times
-echo "high_from = $&high_from" >> dcgain.times
+echo "high_from = $&t_run" >> dcgain.times
 echo "high_to = $&t_high" >> dcgain.times
-echo "low_from = $&low_from" >> dcgain.times
+echo "low_from = $&t_high" >> dcgain.times
 echo "low_to = $&t_low" >> dcgain.times
 echo "step = $&step" >> dcgain.times
 .endc

@@ -133,10 +133,50 @@ def tone_amplitude(samples, sample_period, frequency):
     return 2 * abs(np.mean(samples * np.exp(-1j * phase)))
 
 
-def last_outside(instants, values, final, tolerance):
-    """Last instant with values outside final +- tolerance, or -inf."""
-    outside = np.abs(np.asarray(values) - final) > tolerance
-    return instants[outside][-1] if outside.any() else -np.inf
+def settled_from(instants, values, final, tolerance):
+    """First instant from which every value stays inside final +- tolerance."""
+    outside = np.flatnonzero(np.abs(np.asarray(values) - final) > tolerance)
+    if not outside.size:
+        return instants[0]
+    if outside[-1] == len(instants) - 1:
+        raise MeasureError(f"still outside {final:g} +- {tolerance:g} at {instants[-1]:g} s")
+    return instants[outside[-1] + 1]
+
+
+def two_pole_fit(samples, forcing=()):
+    """Least-squares y[k] = a1 y[k-1] + a2 y[k-2] + b + forcing terms over the samples.
+
+    A linear settling process of two poles, which the biquad's sampled output is, obeys this exactly,
+    so its final value and a tone's steady state follow from a record that is still settling.
+    """
+    y = np.asarray(samples, dtype=float)
+    if len(y) < 8:
+        raise MeasureError(f"{len(y)} samples are too few for a two-pole fit")
+    reference = y[-1]
+    deviation = y - reference
+    columns = [deviation[1:-1], deviation[:-2], np.ones(len(y) - 2), *(term[2:] for term in forcing)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), deviation[2:], rcond=None)
+    a1, a2 = solution[:2]
+    poles = np.roots([1, -a1, -a2])
+    if np.any(np.abs(poles) >= 1):
+        raise MeasureError(f"the fitted poles {poles} do not decay")
+    return a1, a2, reference, solution[2:]
+
+
+def settled_level(samples):
+    """Final value of a decaying two-pole sampled transient."""
+    a1, a2, reference, (offset,) = two_pole_fit(samples)
+    return reference + offset / (1 - a1 - a2)
+
+
+def tone_phasor(samples, sample_period, frequency):
+    """Steady-state complex amplitude at frequency, against exp(j w k) from the first sample."""
+    omega = 2 * np.pi * frequency * sample_period
+    if not 0 < omega < np.pi:
+        raise MeasureError(f"{frequency:g} Hz is not below half the sample rate")
+    k = np.arange(len(samples))
+    a1, a2, _, (_, cosine, sine) = two_pole_fit(samples, [np.cos(omega * k), np.sin(omega * k)])
+    return (cosine - 1j * sine) / (1 - a1 * np.exp(-1j * omega) - a2 * np.exp(-2j * omega))
 
 
 def crossings(time, values, level):

@@ -4,11 +4,19 @@ import sys
 
 import numpy as np
 
-from measure import (MeasureError, clock_instants, crossings, last_outside, mean_over,
-                     period_averages, read_record, read_times, sample, time_above,
-                     tone_amplitude, whole_cycles, window_values)
+from roles import NetlistError, devices, ota_roles, read_netlist
+from measure import (MeasureError, clock_instants, crossings, mean_over, period_averages,
+                     read_record, read_times, sample, settled_from, settled_level, time_above,
+                     tone_amplitude, tone_phasor, whole_cycles, window_values)
 
 OUTPUTS = ["v(outp)", "v(outn)"]
+
+# The first samples after a step carry the OTAs' slewing, which no two-pole fit describes.
+FIT_DELAY = 2e-6
+
+# A level or tone that has waited this long is settled as it stands (14 envelope time constants of
+# 9 us, about 1e-6 of a step left), so the benches also print its plain reading for comparison.
+SETTLED_WAIT = 130e-6
 
 
 def load(folder, bench, columns, keys):
@@ -26,10 +34,20 @@ def output_samples(record, times, start, stop):
     return instants, outp - outn, (outp + outn) / 2
 
 
-def dc_gain(record, times, prefix):
-    _, high, _ = output_samples(record, times, times[prefix + "high_from"], times[prefix + "high_to"])
-    _, low, _ = output_samples(record, times, times[prefix + "low_from"], times[prefix + "low_to"])
-    return (high.mean() - low.mean()) / times[prefix + "step"]
+def level(record, times, start, stop):
+    """Extrapolated final differential level of the segment [start, stop), and its last sample."""
+    _, difference, _ = output_samples(record, times, start + FIT_DELAY, stop)
+    return settled_level(difference), difference[-1]
+
+
+def dc_gains(record, times, prefix):
+    """DC gain from the extrapolated levels, and from the last samples where they waited long."""
+    high = level(record, times, times[prefix + "high_from"], times[prefix + "high_to"])
+    low = level(record, times, times[prefix + "low_from"], times[prefix + "low_to"])
+    step = times[prefix + "step"]
+    waited = min(times[prefix + "high_to"] - times[prefix + "high_from"],
+                 times[prefix + "low_to"] - times[prefix + "low_from"])
+    return (high[0] - low[0]) / step, (high[1] - low[1]) / step if waited >= SETTLED_WAIT else None
 
 
 def decibels(ratio, name):
@@ -42,23 +60,35 @@ def response(folder):
     windows = [f"dc_{level}_{edge}" for level in ("high", "low") for edge in ("from", "to")]
     tones = [f"{tone}_{key}" for tone in ("tone1", "tone2") for key in ("freq", "from", "to")]
     record, times = load(folder, "response", OUTPUTS, [*windows, "dc_step", *tones, "tone_amplitude"])
+    period, amplitude = times["clock_period"], times["tone_amplitude"]
 
-    gain = dc_gain(record, times, "dc_")
+    gain, waited_gain = dc_gains(record, times, "dc_")
     figures = {"dc_gain": gain}
     for tone, name in (("tone1", "gain_25k_db"), ("tone2", "stop_100k_db")):
         frequency, start, stop = (times[f"{tone}_{key}"] for key in ("freq", "from", "to"))
-        whole_cycles(stop - start, frequency)
-        _, difference, _ = output_samples(record, times, start, stop)
-        amplitude = tone_amplitude(difference, times["clock_period"], frequency)
-        figures[name] = decibels(amplitude / times["tone_amplitude"] / gain, name)
+        _, difference, _ = output_samples(record, times, start + FIT_DELAY, stop)
+        figures[name] = decibels(abs(tone_phasor(difference, period, frequency)) / amplitude / gain, name)
+
+        # plain reading over the whole periods that follow a long wait
+        if waited_gain is not None and stop - start > SETTLED_WAIT:
+            last = np.floor((stop - start - SETTLED_WAIT) * frequency + 1e-6) / frequency
+            whole_cycles(last, frequency)
+            _, difference, _ = output_samples(record, times, stop - last, stop)
+            ratio = tone_amplitude(difference, period, frequency) / amplitude / waited_gain
+            figures[name.replace("_db", "_waited_db")] = decibels(ratio, name)
+    if waited_gain is not None:
+        figures["dc_gain_waited"] = waited_gain
     return figures
 
 
 def dcgain(folder):
     windows = [f"{level}_{edge}" for level in ("high", "low") for edge in ("from", "to")]
     record, times = load(folder, "dcgain", OUTPUTS, [*windows, "step"])
-    gain = dc_gain(record, times, "")
-    return {"dc_gain": gain, "gain_error_pct": (gain - 1) * 100}
+    gain, waited_gain = dc_gains(record, times, "")
+    figures = {"dc_gain": gain, "gain_error_pct": (gain - 1) * 100}
+    if waited_gain is not None:
+        figures["gain_error_waited_pct"] = (waited_gain - 1) * 100
+    return figures
 
 
 def wake(folder):
@@ -75,17 +105,21 @@ def wake(folder):
     _, _, final_common = output_samples(record, times, final_from, final_to)
     final_common = final_common.mean()
 
-    # settling of the period-averaged currents and the sampled common mode
+    # Settled from the end of the first period whose average current, and from the first sample
+    # whose common mode, stays inside its band to the end of the record, since the ADC sees no
+    # earlier sample as settled.
     start = times["sample_offset"] + period * np.floor((en_rise - times["sample_offset"]) / period)
-    last = en_rise
+    settled = en_rise
     for name in currents:
         ends, averages = period_averages(time, record[name], period, start, time[-1])
         final = mean_over(time, record[name], final_from, final_to)
-        last = max(last, last_outside(ends, averages, final, 0.02 * abs(final)))
+        if not final > 0:
+            raise MeasureError(f"{name} is {final:g} A at the end, so none of its devices was found")
+        settled = max(settled, settled_from(ends, averages, final, 0.02 * abs(final)))
     instants, _, common = output_samples(record, times, en_rise, time[-1])
-    last = max(last, last_outside(instants, common, final_common, 10e-3))
-    if last >= final_from:
-        raise MeasureError(f"still settling at {last:g} s, after final_from")
+    settled = max(settled, settled_from(instants, common, final_common, 10e-3))
+    if settled > final_from:
+        raise MeasureError(f"still settling at {settled:g} s, after final_from")
 
     # pre-charge pulse
     threshold = times["supply"] / 2
@@ -104,7 +138,7 @@ def wake(folder):
         "powerdown_ua": mean_over(time, supply_current, times["pd_from"], times["pd_to"]) * 1e6,
         "active_uw": times["supply"] * mean_over(time, supply_current, times["active_from"],
                                                  times["active_to"]) * 1e6,
-        "wake_us": (last - en_rise) * 1e6,
+        "wake_us": (settled - en_rise) * 1e6,
         "pre_cycles": round(pre_time / period, 2),
         "cm_error_mv": (final_common - mean_over(time, record["v(vocm)"], final_from, final_to)) * 1e3,
         "vcmi_v": mean_over(time, record["v(xdut.vcmi)"], final_from, final_to),
@@ -118,28 +152,56 @@ def teststep(folder):
     time, polarity = record["time"], record["v(polarity)"]
     period, offset = times["clock_period"], times["sample_offset"]
     toggles = crossings(time, polarity, (polarity.min() + polarity.max()) / 2)
+    toggles = toggles[toggles > times["settle_from"]]
+    if len(toggles) < 2:
+        raise MeasureError(f"{len(toggles)} polarity toggles after settle_from, 2 are needed")
 
-    # settled level at the last sample before each toggle, which ends its half-period
-    levels = []
-    for begin, end in zip([time[0], *toggles[:-1]], toggles):
-        instant = offset + period * (np.ceil((end - offset) / period) - 1)
-        if instant <= begin:
-            raise MeasureError(f"no sample between {begin:g} and the toggle at {end:g} s")
-        levels.append(sample(time, record["v(atest)"], [instant])[0])
+    # settled level of the two half-periods that end at the first two toggles
+    levels, lasts = [], []
+    for begin, end in ((times["settle_from"], toggles[0]), (toggles[0], toggles[1])):
+        instants = clock_instants(period, offset, begin + FIT_DELAY, end)
+        samples = sample(time, record["v(atest)"], instants)
+        levels.append(settled_level(samples))
+        lasts.append(samples[-1])
 
-    # a step is made at each toggle after settle_from that a later toggle closes
-    measured = np.flatnonzero(toggles[:-1] > times["settle_from"])
-    levels = np.array(levels)
-    steps = np.abs(levels[measured + 1] - levels[measured])
-    if len(steps) < 2:
-        raise MeasureError(f"too few steps after settle_from ({len(steps)}, at least 2 are needed)")
     expected = 2 * times["cu_units"] / times["k4_units"] * times["vref"]
-    errors = steps - expected
-    worst = np.argmax(np.abs(errors))
-    return {"step_v": steps[worst], "step_error_pct": 100 * errors[worst] / expected, "steps": len(steps)}
+    step = abs(levels[1] - levels[0])
+    figures = {"step_v": step, "step_error_pct": 100 * (step - expected) / expected}
+    if toggles[1] - toggles[0] >= SETTLED_WAIT:
+        figures["step_error_waited_pct"] = 100 * (abs(lasts[1] - lasts[0]) - expected) / expected
+    return figures
 
 
-BENCHES = {"response": response, "dcgain": dcgain, "wake": wake, "teststep": teststep}
+def otanoise(folder):
+    """Shares of the output noise density: the OTA's by role, lewsc_bias's by device."""
+    netlist = read_netlist(os.path.join(folder, "run.sp"))
+    ota = devices(netlist, "xdut")
+    groups = {}
+    for device in ota:
+        role = ota_roles(ota).get(device.path)
+        if role:
+            groups.setdefault(f"share_ota_{role}_pct", []).append(device)
+    for device in devices(netlist, "xbias"):
+        if not device.vector:
+            continue
+        name = "_".join(part.removeprefix("x") for part in device.path.split(".")[1:])
+        groups[f"share_bias_{name}_pct"] = [device]
+    if not groups.get("share_ota_pair_pct"):
+        raise MeasureError("no input pair in the OTA: no MOS has its gate on inp or inn")
+
+    vectors = {name: ["onoise_" + device.vector for device in group] for name, group in groups.items()}
+    vectors["share_mirror_pct"] = ["onoise_n.xmr1.nsg13_lv_nmos", "onoise_n.xmr2.nsg13_lv_nmos"]
+    vectors["share_vocm_source_pct"] = ["onoise_rvocm"]
+    density = read_times(os.path.join(folder, "otanoise.noise"),
+                         ["onoise_spectrum", *(vector for group in vectors.values() for vector in group)])
+    total = density["onoise_spectrum"] ** 2
+    shares = {name: 100 * sum(density[vector] ** 2 for vector in group) / total
+              for name, group in vectors.items()}
+    return {"pair_share_pct": shares["share_ota_pair_pct"], **shares,
+            "share_other_pct": 100 - sum(shares.values()), "ota_devices": len(ota)}
+
+
+BENCHES = {"response": response, "dcgain": dcgain, "wake": wake, "teststep": teststep, "otanoise": otanoise}
 
 
 def main(arguments):
@@ -158,7 +220,7 @@ def main(arguments):
         unmeasured = [name for name, value in figures.items() if not np.isfinite(value)]
         if unmeasured:
             raise MeasureError(f"{', '.join(unmeasured)} not finite")
-    except (MeasureError, FloatingPointError) as error:
+    except (MeasureError, NetlistError, FloatingPointError) as error:
         print(f"post.py {bench}: {error}", file=sys.stderr)
         return 1
 

@@ -104,9 +104,13 @@ xs36 k6tn vcmi ph2 ph2b vdd 0 lewsc_tgate
 xs37 k6bn o2n ph1 ph1b vdd 0 lewsc_tgate
 xs38 k6bn vocm ph2 ph2b vdd 0 lewsc_tgate
 
-* ADC input load
+* ADC input load, and the atest gate with the tester's 10 pF on outp, closed in test mode
 cadcp o2p 0 2p
 cadcn o2n 0 2p
+vten ten 0 0
+vtenb tenb 0 {vdd}
+xatest o2p atest ten tenb vdd 0 lewsc_tgate
+catest atest 0 10p
 
 * DC servos through huge inductors: they set the operating point and are open at the loop frequencies
 l1p i1p s1p 1e12
@@ -129,6 +133,19 @@ let supply = v(vdd)
 set supply = $&supply
 set dmmin = 1000
 set cmmin = 1000
+set dmtest = 1000
+set cmtest = 1000
+
+* Normal mode for both amplifiers, then test mode, where outp also drives the closed atest gate
+* and 10 pF, for OTA2 alone.
+foreach mode normal test
+if $mode = test
+  alter vten dc = $supply
+  alter vtenb dc = 0
+  set amps = 2
+else
+  set amps = ( 1 2 )
+end
 
 * phase 1: phi1 high, OTA2 integrates; phase 2: phi2 high, OTA1 integrates
 foreach phase 1 2
@@ -143,7 +160,7 @@ foreach phase 1 2
     alter vph2 dc = $supply
     alter vph2b dc = 0
   end
-  foreach amp 1 2
+  foreach amp $amps
 
     * differential loop, injected in antiphase on the two outputs
     alter vd{$amp}p acmag = 1
@@ -168,9 +185,14 @@ foreach phase 1 2
     let tph = 180 + 180/pi*cph(t)
     meas ac fu when tdb = 0 fall = 1
     meas ac pm find tph at = fu
-    echo "phase $phase ota $amp differential: unity gain $&fu Hz, margin $&pm deg"
+    echo "$mode mode, phase $phase ota $amp differential: unity gain $&fu Hz, margin $&pm deg"
     if pm < $dmmin
       set dmmin = $&pm
+    end
+    if $mode = test
+      if pm < $dmtest
+        set dmtest = $&pm
+      end
     end
 
     * common-mode loop, broken between cms and cmg
@@ -190,14 +212,22 @@ foreach phase 1 2
     let tph = 180 + 180/pi*cph(t)
     meas ac fu when tdb = 0 fall = 1
     meas ac pm find tph at = fu
-    echo "phase $phase ota $amp common mode: unity gain $&fu Hz, margin $&pm deg"
+    echo "$mode mode, phase $phase ota $amp common mode: unity gain $&fu Hz, margin $&pm deg"
     if pm < $cmmin
       set cmmin = $&pm
     end
+    if $mode = test
+      if pm < $cmtest
+        set cmtest = $&pm
+      end
+    end
   end
+end
 end
 
 echo "pm_dm_deg = $dmmin"
 echo "pm_cm_deg = $cmmin"
+echo "pm_dm_test_deg = $dmtest"
+echo "pm_cm_test_deg = $cmtest"
 .endc
 .end

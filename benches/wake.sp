@@ -31,24 +31,34 @@ rn n_drive n_pins 1k
 xseq clk rst_n seq_en seq_test n_pins n_pins n_pins n_pins n_pins n_pins n_pins n_pins
 + pol_drive dvdd 0 lewsc_sequencer
 
-* bias currents: the vdd devices of each OTA and of lewsc_bias (ngspice's .probe reaches only top-level instances)
+* Bias currents: every MOS that draws from vdd in each OTA and in lewsc_bias, found by its nets in
+* this run's netlist, since an extracted OTA has other device names (ngspice's .probe reaches
+* only top-level instances).
 .save v(outp) v(outn) v(vocm) v(xdut.vcmi) v(xdut.pre) i(vvdd) i(vdvdd)
-.save @n.xdut.xbq.xota1.xmt.nsg13_lv_pmos[ids] @n.xdut.xbq.xota1.xmp1.nsg13_lv_pmos[ids] @n.xdut.xbq.xota1.xmp2.nsg13_lv_pmos[ids]
-.save @n.xdut.xbq.xota2.xmt.nsg13_lv_pmos[ids] @n.xdut.xbq.xota2.xmp1.nsg13_lv_pmos[ids] @n.xdut.xbq.xota2.xmp2.nsg13_lv_pmos[ids]
-.save @n.xdut.xbias.xmbp.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpn.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpnc.nsg13_lv_pmos[ids]
-.save @n.xdut.xbias.xmbpcd.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpv.nsg13_lv_pmos[ids] @n.xdut.xbias.xmxn.nsg13_lv_pmos[ids]
-.save @n.xdut.xbias.xmxnc2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmxv.nsg13_lv_pmos[ids] @n.xdut.xbias.xmxpcd.nsg13_lv_pmos[ids]
 .tran 10n {t_stop} 0 50n
 
 .control
+set ota1 = ( `python3 $ROOT/benches/roles.py supply run.sp xdut.xbq.xota1 vdd` )
+set ota2 = ( `python3 $ROOT/benches/roles.py supply run.sp xdut.xbq.xota2 vdd` )
+set bias = ( `python3 $ROOT/benches/roles.py supply run.sp xdut.xbias vdd` )
+foreach device $ota1 $ota2 $bias
+  save @{$device}[ids]
+end
 run
 let i_vdd = -i(vvdd)
 let i_dvdd = -i(vdvdd)
-let i_ota1 = abs(@n.xdut.xbq.xota1.xmt.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbq.xota1.xmp1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbq.xota1.xmp2.nsg13_lv_pmos[ids])
-let i_ota2 = abs(@n.xdut.xbq.xota2.xmt.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbq.xota2.xmp1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbq.xota2.xmp2.nsg13_lv_pmos[ids])
-let i_bias = abs(@n.xdut.xbias.xmbp.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmpn.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmpnc.nsg13_lv_pmos[ids])
-let i_bias = i_bias + abs(@n.xdut.xbias.xmbpcd.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmpv.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmxn.nsg13_lv_pmos[ids])
-let i_bias = i_bias + abs(@n.xdut.xbias.xmxnc2.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmxv.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmxpcd.nsg13_lv_pmos[ids])
+let i_ota1 = 0
+foreach device $ota1
+  let i_ota1 = i_ota1 + abs(@{$device}[ids])
+end
+let i_ota2 = 0
+foreach device $ota2
+  let i_ota2 = i_ota2 + abs(@{$device}[ids])
+end
+let i_bias = 0
+foreach device $bias
+  let i_bias = i_bias + abs(@{$device}[ids])
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

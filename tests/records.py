@@ -61,31 +61,81 @@ def write_record(path, columns):
 def write_times(path, values):
     with open(path, "w") as file:
         for name, value in values.items():
-            file.write(f"{name} = {value!r}\n")
+            file.write(f"{name} = {float(value)!r}\n")
 
 
 def outputs(difference, common):
     return {"v(outp)": common + difference / 2, "v(outn)": common - difference / 2}
 
 
-def response_record(gain, gain_25k_db, stop_100k_db, amplitude=0.15):
+# sampled two-pole settling of the biquad: 9 us envelope, ringing at 17.7 kHz
+RADIUS = np.exp(-PERIOD / 9e-6)
+ANGLE = 2 * np.pi * 17.7e3 * PERIOD
+
+
+def settling(count, final, size, phase):
+    """count samples of final + a decaying two-pole transient."""
+    k = np.arange(count)
+    return final + size * RADIUS ** k * np.cos(ANGLE * k + phase)
+
+
+def held(time, samples):
+    """Record whose value at each sample instant k * PERIOD + OFFSET is samples[k]; it moves to the
+    next sample at the start of the period, within one edge."""
+    index = np.clip(np.floor(time / PERIOD).astype(int), 0, len(samples) - 1)
+    ramp = np.clip((time - index * PERIOD) / EDGE, 0, 1)
+    return samples[np.maximum(index - 1, 0)] + (samples[index] - samples[np.maximum(index - 1, 0)]) * ramp
+
+
+def sampled_record(stop, samples, extra_edges=()):
+    time = time_grid(stop, [*(PERIOD * np.arange(len(samples))), *extra_edges])
+    return time, held(time, samples)
+
+
+def segments(parts):
+    """Concatenated sample runs [(count, function of the sample index)]."""
+    return np.concatenate([function(np.arange(count)) for count, function in parts])
+
+
+def response_record(gain, gain_25k_db, stop_100k_db, amplitude=0.15, lengths=(30, 30, 60, 40)):
+    """DC levels of +-amplitude, then the two tones, each segment a settling two-pole response.
+    lengths are the segments in clock periods; the record starts with 8 idle periods."""
+    starts = 8 + np.cumsum([0, *lengths])
+    tones = [(25e3, gain_25k_db, 0.7), (100e3, stop_100k_db, -1.1)]
+    omega = [2 * np.pi * frequency * PERIOD for frequency, _, _ in tones]
+    parts = [(8, lambda k: 0 * k),
+             (lengths[0], lambda k: settling(len(k), gain * amplitude, -gain * amplitude, 0.3)),
+             (lengths[1], lambda k: settling(len(k), -gain * amplitude, 0.8 * gain * amplitude, -0.4))]
+    for (frequency, decibels, phase), w, count in zip(tones, omega, lengths[2:]):
+        size = gain * 10 ** (decibels / 20) * amplitude
+        parts.append((count, lambda k, size=size, w=w, phase=phase:
+                      size * np.cos(w * k + phase) + settling(len(k), 0, 0.5 * gain * amplitude, 1.0)))
+    time, difference = sampled_record(PERIOD * (starts[-1] + 1), segments(parts))
+
+    # switching disturbance around the samples and a common mode
+    difference = difference * (1 + 0.5 * glitch(time)) + 0.2 * glitch(time)
     times = {
         "clock_period": PERIOD, "sample_offset": OFFSET,
-        "dc_high_from": 10e-6, "dc_high_to": 20e-6, "dc_low_from": 30e-6, "dc_low_to": 40e-6,
-        "dc_step": 0.6,
-        "tone1_freq": 25e3, "tone1_from": 50e-6, "tone1_to": 130e-6,
-        "tone2_freq": 100e3, "tone2_from": 140e-6, "tone2_to": 180e-6,
+        "dc_high_from": PERIOD * starts[0], "dc_high_to": PERIOD * starts[1],
+        "dc_low_from": PERIOD * starts[1], "dc_low_to": PERIOD * starts[2], "dc_step": 2 * amplitude,
+        "tone1_freq": 25e3, "tone1_from": PERIOD * starts[2], "tone1_to": PERIOD * starts[3],
+        "tone2_freq": 100e3, "tone2_from": PERIOD * starts[3], "tone2_to": PERIOD * starts[4],
         "tone_amplitude": amplitude,
     }
-    time = time_grid(182e-6, [25e-6, 45e-6, 135e-6])
-    tone1 = gain * 10 ** (gain_25k_db / 20) * amplitude * np.sin(2 * np.pi * 25e3 * time + 0.7)
-    tone2 = gain * 10 ** (stop_100k_db / 20) * amplitude * np.sin(2 * np.pi * 100e3 * time - 1.1)
+    return {"time": time, **outputs(difference, 0.6 + 0.05 * glitch(time))}, times
 
-    # +0.3 V, -0.3 V, then the two tones
-    difference = (gain * 0.3 * (1 - 2 * edge(time, 25e-6)) * (1 - edge(time, 45e-6))
-                  + tone1 * edge(time, 45e-6) * (1 - edge(time, 135e-6))
-                  + tone2 * edge(time, 135e-6))
+
+def dcgain_record(gain, level=0.3, lengths=(25, 25)):
+    """+level then -level, each a settling two-pole response, after 8 idle periods."""
+    starts = 8 + np.cumsum([0, *lengths])
+    parts = [(8, lambda k: 0 * k),
+             (lengths[0], lambda k: settling(len(k), gain * level, -gain * level, 0.2)),
+             (lengths[1], lambda k: settling(len(k), -gain * level, 1.9 * gain * level, -0.5))]
+    time, difference = sampled_record(PERIOD * (starts[-1] + 1), segments(parts))
     difference = difference * (1 + 0.5 * glitch(time)) + 0.2 * glitch(time)
+    times = {"clock_period": PERIOD, "sample_offset": OFFSET,
+             "high_from": PERIOD * starts[0], "high_to": PERIOD * starts[1],
+             "low_from": PERIOD * starts[1], "low_to": PERIOD * starts[2], "step": 2 * level}
     return {"time": time, **outputs(difference, 0.6 + 0.05 * glitch(time))}, times
 
 
@@ -126,20 +176,23 @@ def wake_record(deviation_ends, pre_low=12.9e-6, feedthrough="square"):
 
 TESTSTEP_TIMES = {
     "clock_period": PERIOD, "sample_offset": OFFSET, "vref": 0.6, "cu_units": 1, "k4_units": 4,
-    "settle_from": 10e-6,
+    "settle_from": 6e-6,
 }
 
 
-def teststep_record(errors_pct, toggles=(1e-6, 5e-6, 15e-6, 25e-6, 35e-6, 45e-6), inverted=False):
-    """atest steps of 0.3 V times (1 + error) at each toggle, settling with 0.5 us."""
-    time = time_grid(50e-6, toggles)
-    polarity = SUPPLY * sum((-1) ** index * edge(time, toggle) for index, toggle in enumerate(toggles))
+def teststep_record(errors_pct, toggles=(30, 55, 80), inverted=False):
+    """atest settling to a new level at each polarity toggle (given in clock periods; the toggle
+    follows the rising edge by 3 ns); each step is 0.3 V times (1 + error) and alternates in sign."""
+    levels = [0.2]
+    for index, error in enumerate(errors_pct):
+        levels.append(levels[-1] + (-1) ** index * 0.3 * (1 + error / 100))
+    bounds = [0, *toggles, toggles[-1] + 5]
+    parts = [(stop - start, lambda k, a=levels[index], b=levels[index - 1] if index else 0.45:
+              settling(len(k), a, b - a, 0.1)) for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:]))]
+    instants = [PERIOD * toggle + 3e-9 for toggle in toggles]
+    time, atest = sampled_record(PERIOD * bounds[-1], segments(parts), [*instants])
+    polarity = SUPPLY * sum((-1) ** index * edge(time, instant) for index, instant in enumerate(instants))
     if inverted:
         polarity = SUPPLY - polarity
-
-    atest = 0.2
-    for index, (toggle, error) in enumerate(zip(toggles, errors_pct)):
-        step = (-1) ** index * 0.3 * (1 + error / 100)
-        atest = atest + step * (time >= toggle) * (1 - np.exp(-np.maximum(time - toggle, 0) / 0.5e-6))
     atest = atest * (1 + 0.5 * glitch(time))
     return {"time": time, "v(atest)": atest, "v(polarity)": polarity}, dict(TESTSTEP_TIMES)

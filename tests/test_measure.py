@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import (MeasureError, clock_instants, crossings, last_outside, mean_over,  # noqa: E402
-                     period_averages, read_record, read_times, sample, time_above,
-                     tone_amplitude, whole_cycles)
+from measure import (MeasureError, clock_instants, crossings, mean_over,  # noqa: E402
+                     period_averages, read_record, read_times, sample, settled_from,
+                     settled_level, time_above, tone_amplitude, tone_phasor, whole_cycles)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -136,17 +136,64 @@ class ToneTest(unittest.TestCase):
         self.assertEqual(whole_cycles(80e-6, 25e3), 2)
 
 
-class SettlingTest(unittest.TestCase):
-    def test_last_outside_from_either_side(self):
-        instants = np.arange(6.0)
+class SettledFromTest(unittest.TestCase):
+    def test_first_instant_that_stays_inside_from_either_side(self):
+        instants = np.arange(7.0)
         for sign in (1, -1):
             with self.subTest(sign=sign):
-                values = sign * np.array([5, -1, 0.5, 0.01, -0.01, 0.005])
-                self.assertEqual(last_outside(instants, values, 0, 0.02), 2)
-                self.assertEqual(last_outside(instants, values + 1, 1, 0.02), 2)
+                values = sign * np.array([5, -1, 0.01, 0.5, 0.01, -0.01, 0.005])
+                self.assertEqual(settled_from(instants, values, 0, 0.02), 4)
+                self.assertEqual(settled_from(instants, values + 1, 1, 0.02), 4)
 
-    def test_never_outside(self):
-        self.assertEqual(last_outside(np.arange(3.0), np.zeros(3), 0, 0.02), -np.inf)
+    def test_inside_from_the_start(self):
+        self.assertEqual(settled_from(np.arange(2.0, 5.0), np.zeros(3), 0, 0.02), 2)
+
+    def test_outside_at_the_end_fails(self):
+        with self.assertRaises(MeasureError):
+            settled_from(np.arange(4.0), np.array([0, 0, 0, 0.1]), 0, 0.02)
+
+
+def two_pole(count, final, size, phase, radius=np.exp(-1 / 9), angle=2 * np.pi * 0.0177):
+    k = np.arange(count)
+    return final + size * radius ** k * np.cos(angle * k + phase)
+
+
+class SettledLevelTest(unittest.TestCase):
+    def test_final_value_of_a_ringing_record(self):
+        for final, size in ((0.3, -0.3), (-0.2947, 0.61), (0.0012, 0.002)):
+            with self.subTest(final=final, size=size):
+                samples = two_pole(18, final, size, 0.4)
+                self.assertGreater(abs(samples[-1] - final), 1e-3 * abs(size))
+                self.assertAlmostEqual(settled_level(samples), final, delta=1e-9)
+
+    def test_single_pole_and_flat_records(self):
+        self.assertAlmostEqual(settled_level(0.25 - 0.1 * 0.7 ** np.arange(12)), 0.25, delta=1e-12)
+        self.assertAlmostEqual(settled_level(np.full(10, -0.125)), -0.125, delta=1e-15)
+
+    def test_growing_record_fails(self):
+        with self.assertRaises(MeasureError):
+            settled_level(two_pole(20, 0.1, 0.01, 0, radius=1.05))
+
+    def test_too_few_samples_fail(self):
+        with self.assertRaises(MeasureError):
+            settled_level(two_pole(7, 0.3, -0.3, 0))
+
+
+class TonePhasorTest(unittest.TestCase):
+    def test_steady_state_under_a_transient(self):
+        period = 1e-6
+        for frequency, amplitude, phase in ((25e3, 0.106, 0.7), (100e3, 0.0094, -1.1), (25e3, 0.2, 3.0)):
+            with self.subTest(frequency=frequency):
+                k = np.arange(45)
+                samples = (amplitude * np.cos(2 * np.pi * frequency * period * k + phase)
+                           + two_pole(45, 0.003, 0.08, 1.0))
+                phasor = tone_phasor(samples, period, frequency)
+                self.assertAlmostEqual(abs(phasor), amplitude, delta=1e-9)
+                self.assertAlmostEqual(np.angle(phasor), phase, delta=1e-7)
+
+    def test_frequency_above_half_the_rate_fails(self):
+        with self.assertRaises(MeasureError):
+            tone_phasor(np.zeros(40), 1e-6, 600e3)
 
 
 class CrossingTest(unittest.TestCase):

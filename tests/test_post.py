@@ -55,17 +55,27 @@ class ResponseTest(PostTest):
     def test_known_answer(self):
         self.write("response", self.columns, self.times)
         self.assertFigures("response", {"dc_gain": 0.98, "gain_25k_db": -3.0, "stop_100k_db": -24.5},
-                           {"dc_gain": 1e-6, "gain_25k_db": 0.01, "stop_100k_db": 0.01})
+                           {"dc_gain": 1e-6, "gain_25k_db": 1e-4, "stop_100k_db": 1e-4})
+
+    def test_long_segments_add_the_waited_readings(self):
+        columns, times = records.response_record(1.01, -2.8, -23.0, lengths=(140, 140, 170, 150))
+        self.write("response", columns, times)
+        expected = {"dc_gain": 1.01, "gain_25k_db": -2.8, "stop_100k_db": -23.0}
+        self.assertFigures("response", {**expected, **{name.replace("_db", "_waited_db")
+                                                      if name != "dc_gain" else "dc_gain_waited": value
+                                                      for name, value in expected.items()}},
+                           {"gain_25k_db": 1e-4, "stop_100k_db": 1e-4, "gain_25k_waited_db": 1e-4,
+                            "stop_100k_waited_db": 1e-4, "dc_gain_waited": 1e-6})
 
     def test_swapped_outputs_fail(self):
         self.columns["v(outp)"], self.columns["v(outn)"] = self.columns["v(outn)"], self.columns["v(outp)"]
         self.write("response", self.columns, self.times)
         self.assertFails("response", "no decibel value")
 
-    def test_window_not_whole_periods_fails(self):
-        self.times["tone1_to"] = 129.5e-6
+    def test_short_segment_fails(self):
+        self.times["dc_low_to"] = self.times["dc_low_from"] + 8e-6
         self.write("response", self.columns, self.times)
-        self.assertFails("response", "not a whole number")
+        self.assertFails("response", "too few for a two-pole fit")
 
     def test_window_outside_record_fails(self):
         self.times["tone2_to"] = 190e-6
@@ -76,8 +86,7 @@ class ResponseTest(PostTest):
 class DcgainTest(PostTest):
     def setUp(self):
         super().setUp()
-        for suffix in ("txt", "times"):
-            shutil.copy(CASES / f"dcgain.{suffix}", self.run_dir)
+        self.write("dcgain", *records.dcgain_record(0.99))
         self.record = self.run_dir / "dcgain.txt"
         self.times = self.run_dir / "dcgain.times"
 
@@ -87,16 +96,31 @@ class DcgainTest(PostTest):
         path.write_text(text.replace(old, new, 1))
 
     def test_known_answer(self):
-        self.assertFigures("dcgain", {"dc_gain": 0.99, "gain_error_pct": -1.0}, {})
+        self.assertFigures("dcgain", {"dc_gain": 0.99, "gain_error_pct": -1.0}, {"dc_gain": 1e-7})
+
+    def test_unequal_levels_in_both_orders(self):
+        # an offset moves both levels alike, so only their difference is the gain
+        for gain in (1.003, 0.997):
+            with self.subTest(gain=gain):
+                columns, times = records.dcgain_record(gain)
+                for name in ("v(outp)", "v(outn)"):
+                    columns[name] = columns[name] + (0.002 if name == "v(outp)" else -0.002)
+                self.write("dcgain", columns, times)
+                self.assertAlmostEqual(self.figures("dcgain")["gain_error_pct"], (gain - 1) * 100, delta=1e-4)
+
+    def test_long_levels_add_the_waited_reading(self):
+        self.write("dcgain", *records.dcgain_record(1.002, lengths=(135, 135)))
+        self.assertFigures("dcgain", {"dc_gain": 1.002, "gain_error_pct": 0.2, "gain_error_waited_pct": 0.2},
+                           {"dc_gain": 1e-7, "gain_error_pct": 1e-5, "gain_error_waited_pct": 1e-4})
 
     def test_swapped_outputs(self):
         self.edit(self.record, "v(outp)        v(outn)", "v(outn)        v(outp)")
-        self.assertFigures("dcgain", {"dc_gain": -0.99, "gain_error_pct": -199.0}, {})
+        self.assertFigures("dcgain", {"dc_gain": -0.99, "gain_error_pct": -199.0}, {"dc_gain": 1e-7})
 
     def test_swapped_windows(self):
         text = self.times.read_text().replace("high", "swap").replace("low", "high").replace("swap", "low")
         self.times.write_text(text)
-        self.assertFigures("dcgain", {"dc_gain": -0.99, "gain_error_pct": -199.0}, {})
+        self.assertFigures("dcgain", {"dc_gain": -0.99, "gain_error_pct": -199.0}, {"dc_gain": 1e-7})
 
     def test_missing_files_fail(self):
         for path in (self.record, self.times):
@@ -111,7 +135,9 @@ class DcgainTest(PostTest):
         self.assertFails("dcgain", "no column v(outn)")
 
     def test_non_numeric_record_fails(self):
-        self.edit(self.record, "4.5150000e-01", "4.5150000e-0l")
+        lines = self.record.read_text().splitlines()
+        lines[40] = lines[40].replace("e-0", "e-0l", 1)
+        self.record.write_text("\n".join(lines) + "\n")
         self.assertFails("dcgain", "could not convert")
 
     def test_non_numeric_times_fails(self):
@@ -119,17 +145,19 @@ class DcgainTest(PostTest):
         self.assertFails("dcgain", "not a number")
 
     def test_missing_key_fails(self):
-        self.edit(self.times, "low_to = 1.3E-05\n", "")
+        text = self.times.read_text()
+        self.times.write_text("".join(line for line in text.splitlines(keepends=True)
+                                      if not line.startswith("low_to")))
         self.assertFails("dcgain", "no low_to")
 
     def test_truncated_record_fails(self):
         lines = self.record.read_text().splitlines(keepends=True)
-        self.record.write_text("".join(lines[:12]))
+        self.record.write_text("".join(lines[:len(lines) * 3 // 4]))
         self.assertFails("dcgain", "outside the record")
 
     def test_cut_row_fails(self):
         self.record.write_text(self.record.read_text()[:-30])
-        self.assertFails("dcgain", "values for 4 columns")
+        self.assertFails("dcgain", "values for 3 columns")
 
     def test_empty_record_fails(self):
         self.record.write_text("")
@@ -137,7 +165,7 @@ class DcgainTest(PostTest):
 
 
 WAKE_ENDS = {"i_ota1": 12.4e-6, "i_ota2": 13.4e-6, "i_bias": 16.4e-6, "cm": 15.5e-6}
-WAKE_FIGURES = {"powerdown_ua": 1.1, "active_uw": 204.0, "wake_us": 6.6, "pre_cycles": 2.5,
+WAKE_FIGURES = {"powerdown_ua": 1.1, "active_uw": 204.0, "wake_us": 7.6, "pre_cycles": 2.5,
                 "cm_error_mv": 5.0, "vcmi_v": 0.42, "feedthrough_db": -60.0}
 
 
@@ -146,24 +174,25 @@ class WakeTest(PostTest):
         self.write("wake", *records.wake_record(ends, **options))
 
     def test_known_answer(self):
-        # currents out until the period ending at 16.9 us, the common mode until the sample at 14.9 us
+        # The last current is out in the period ending at 16.9 us, so it is settled from the end of
+        # the next one; the common mode is out at the sample at 14.9 us and settled from 15.9 us.
         self.wake()
         self.assertFigures("wake", WAKE_FIGURES, {"powerdown_ua": 1e-5, "active_uw": 1e-3})
 
     def test_latest_criterion_in_each_order(self):
-        # A current is last out in the period ending at L when it settles mid-period,
-        # and the common mode at the sample L when it settles half a period later.
+        # A current is last out in the period ending at L when it settles mid-period, and the common
+        # mode at the sample L when it settles half a period later; either is settled from L + 1 us.
         lasts = [12.9e-6, 13.9e-6, 14.9e-6, 16.9e-6]
         for order in itertools.permutations(lasts):
             ends = {name: last - 0.5e-6 for name, last in zip(records.WAKE_FINALS, order)}
             ends["cm"] = order[3] + 0.5e-6
             with self.subTest(order=order):
                 self.wake(ends)
-                self.assertAlmostEqual(self.figures("wake")["wake_us"], 6.6, delta=1e-4)
+                self.assertAlmostEqual(self.figures("wake")["wake_us"], 7.6, delta=1e-4)
 
     def test_unsettled_fails(self):
         self.wake({**WAKE_ENDS, "i_bias": 34.5e-6})
-        self.assertFails("wake", "still settling")
+        self.assertFails("wake", "still outside")
 
     def test_feedthrough_from_record_when_samples_are_equal(self):
         self.wake(feedthrough="switching")
@@ -184,44 +213,43 @@ class WakeTest(PostTest):
         self.assertFails("wake", "no column i_ota2")
 
 
-# percent errors of the steps at the toggles 1, 5, 15, 25, 35 and 45 us
-# before settle_from (1, 5) and after the last measured level (45) are far out
-def step_errors(measured):
-    return [40, 20, *measured, 30]
-
-
 class TeststepTest(PostTest):
+    # The step at the first toggle after settle_from is measured; the later ones are far out so
+    # that a measure of the wrong step shows.
     def test_known_answer(self):
-        self.write("teststep", *records.teststep_record(step_errors([1, -3, 2])))
-        self.assertFigures("teststep", {"step_v": 0.291, "step_error_pct": -3.0, "steps": 3},
+        self.write("teststep", *records.teststep_record([-3, 40, 20]))
+        self.assertFigures("teststep", {"step_v": 0.291, "step_error_pct": -3.0},
                            {"step_v": 1e-6, "step_error_pct": 1e-3})
 
-    def test_worst_in_each_order(self):
-        for measured, worst in (([-3, 1, 2], -3), ([2, 1, -3], -3), ([1, -2, 4], 4), ([4, -2, 1], 4)):
-            with self.subTest(measured=measured):
-                self.write("teststep", *records.teststep_record(step_errors(measured)))
-                figures = self.figures("teststep")
-                self.assertAlmostEqual(figures["step_error_pct"], worst, delta=1e-3)
-                self.assertAlmostEqual(figures["step_v"], 0.3 * (1 + worst / 100), delta=1e-6)
+    def test_both_signs_and_inverted_polarity(self):
+        for error in (2.5, -1.5):
+            for inverted in (False, True):
+                with self.subTest(error=error, inverted=inverted):
+                    self.write("teststep", *records.teststep_record([error, 40, 20], inverted=inverted))
+                    self.assertAlmostEqual(self.figures("teststep")["step_error_pct"], error, delta=1e-3)
 
-    def test_inverted_polarity(self):
-        self.write("teststep", *records.teststep_record(step_errors([1, -3, 2]), inverted=True))
-        self.assertAlmostEqual(self.figures("teststep")["step_error_pct"], -3.0, delta=1e-3)
+    def test_toggle_before_settle_from_is_skipped(self):
+        self.write("teststep", *records.teststep_record([30, 1.5, 40, 20], toggles=(3, 30, 55, 80)))
+        self.assertAlmostEqual(self.figures("teststep")["step_error_pct"], 1.5, delta=1e-3)
 
-    def test_too_few_steps_fail(self):
-        self.write("teststep", *records.teststep_record([20, 1, -3], toggles=(5e-6, 15e-6, 25e-6)))
-        self.assertFails("teststep", "too few steps after settle_from (1")
+    def test_long_half_periods_add_the_waited_reading(self):
+        self.write("teststep", *records.teststep_record([0.8, 40], toggles=(140, 275)))
+        self.assertFigures("teststep", {"step_v": 0.3024, "step_error_pct": 0.8, "step_error_waited_pct": 0.8},
+                           {"step_v": 1e-6, "step_error_pct": 1e-3, "step_error_waited_pct": 1e-3})
+
+    def test_one_toggle_fails(self):
+        self.write("teststep", *records.teststep_record([1], toggles=(30,)))
+        self.assertFails("teststep", "1 polarity toggles after settle_from, 2 are needed")
 
     def test_flat_polarity_fails(self):
-        columns, times = records.teststep_record(step_errors([1, -3, 2]))
+        columns, times = records.teststep_record([1, 40, 20])
         columns["v(polarity)"] = 0 * columns["time"]
         self.write("teststep", columns, times)
-        self.assertFails("teststep", "too few steps after settle_from (0")
+        self.assertFails("teststep", "0 polarity toggles after settle_from")
 
-    def test_half_period_without_sample_fails(self):
-        toggles = (1e-6, 5e-6, 15e-6, 25.92e-6, 26.5e-6, 35e-6, 45e-6)
-        self.write("teststep", *records.teststep_record([40, 20, 1, 2, -1, 3, 30], toggles))
-        self.assertFails("teststep", "no sample between")
+    def test_short_half_period_fails(self):
+        self.write("teststep", *records.teststep_record([1, 40, 20], toggles=(30, 38, 80)))
+        self.assertFails("teststep", "too few for a two-pole fit")
 
 
 class CommandTest(PostTest):
