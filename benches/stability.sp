@@ -138,13 +138,15 @@ set cmtest = 1000
 
 * Normal mode for both amplifiers, then test mode, where outp also drives the closed atest gate
 * and 10 pF, for OTA2 alone.
-foreach mode normal test
-if $mode = test
+foreach testmode 0 1
+if $testmode = 1
   alter vten dc = $supply
   alter vtenb dc = 0
   set amps = 2
+  set mode = test
 else
   set amps = ( 1 2 )
+  set mode = normal
 end
 
 * phase 1: phi1 high, OTA2 integrates; phase 2: phi2 high, OTA1 integrates
@@ -189,7 +191,7 @@ foreach phase 1 2
     if pm < $dmmin
       set dmmin = $&pm
     end
-    if $mode = test
+    if $testmode = 1
       if pm < $dmtest
         set dmtest = $&pm
       end
@@ -216,7 +218,7 @@ foreach phase 1 2
     if pm < $cmmin
       set cmmin = $&pm
     end
-    if $mode = test
+    if $testmode = 1
       if pm < $cmtest
         set cmtest = $&pm
       end
