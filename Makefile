@@ -47,3 +47,19 @@ sweeps: netlists rtl
 	signoff sim $(CONFIG) tgate_length --corner slow
 	for corner in tt slow fast; do signoff sim $(CONFIG) clkgen --corner $$corner || exit 1; done
 	signoff sim $(CONFIG) seqdemo --corner tt
+
+# OTA layout: Magic draws it, then the GDS gets the EXTBlock that Magic leaves off rppd
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout-plot
+
+layout: build/layout/lewsc_ota.gds
+
+build/layout/lewsc_ota.gds: layout/lewsc_ota.tcl layout/finish.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lewsc_ota.tcl < /dev/null > build/layout/lewsc_ota.log 2>&1
+	@! grep -i "error" build/layout/lewsc_ota.log
+	$(PYTHON_EXE) layout/finish.py $@
+
+layout-plot: build/layout/lewsc_ota.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/lewsc_ota_layout.png

@@ -138,31 +138,6 @@ C {lab_pin.sym} 920 590 0 1 {name=l73 lab=srcp}
 C {lab_pin.sym} 880 560 0 0 {name=l74 lab=vbp}
 C {lab_pin.sym} 920 560 0 1 {name=l75 lab=vdd}
 T {same as MP1} 960 550 0 0 0.2 0.2 {}
-T {Estimated wire capacitance} 1500 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -260 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 -290 0 1 {name=l76 lab=tail}
-C {lab_pin.sym} 1500 -230 0 1 {name=l77 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1580 -260 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1580 -290 0 1 {name=l78 lab=foldn}
-C {lab_pin.sym} 1580 -230 0 1 {name=l79 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1660 -260 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1660 -290 0 1 {name=l80 lab=foldp}
-C {lab_pin.sym} 1660 -230 0 1 {name=l81 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1740 -260 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1740 -290 0 1 {name=l82 lab=outp}
-C {lab_pin.sym} 1740 -230 0 1 {name=l83 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -160 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1500 -190 0 1 {name=l84 lab=outn}
-C {lab_pin.sym} 1500 -130 0 1 {name=l85 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1580 -160 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1580 -190 0 1 {name=l86 lab=srcn}
-C {lab_pin.sym} 1580 -130 0 1 {name=l87 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1660 -160 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1660 -190 0 1 {name=l88 lab=srcp}
-C {lab_pin.sym} 1660 -130 0 1 {name=l89 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1740 -160 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1740 -190 0 1 {name=l90 lab=cms}
-C {lab_pin.sym} 1740 -130 0 1 {name=l91 lab=vss}
 T {Common-mode feedback: sense 2 units per side, refresh 1 unit per side. Refresh capacitors sit across
 the outputs and cms on phi1 and take vocm - vbn on phi2. During pre the outputs go to vocm and cms to vbn,
 so the sense capacitors start with their operating charge.} 1500 20 0 0 0.25 0.25 {}
