@@ -7,7 +7,7 @@ SYMBOLS := $(wildcard xschem/*.sym)
 CONFIG := signoff/lewsc.toml
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists rtl response test signoff check sweeps
+.PHONY: all netlists rtl response test signoff check sweeps rules crossings mismatch compare
 
 # main job: the response bench at the typical corner
 all: response
@@ -37,10 +37,16 @@ response: netlists rtl
 test:
 	python3 -m unittest discover -s tests
 
-signoff: netlists rtl
+# Both configurations, then the analysis CPU time of every simulation that they ran
+signoff: netlists rtl layout
+	signoff run signoff/lewsc_ota.toml
 	signoff run $(CONFIG)
+	python3 benches/cputime.py build/signoff
 
-check: test signoff
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/lewsc_ota.gds
+
+check: test rules signoff
 
 # own benches that no locked row uses, kept out of CI
 sweeps: netlists rtl
@@ -48,11 +54,40 @@ sweeps: netlists rtl
 	for corner in tt slow fast; do signoff sim $(CONFIG) clkgen --corner $$corner || exit 1; done
 	signoff sim $(CONFIG) seqdemo --corner tt
 
+# Crossings of the ranges beyond the three corners, each block's shortest bench once. A missed
+# row is printed and the next corner still runs; the target fails at the end.
+CROSSINGS := benches/crossings.toml
+JOBS ?= 4
+crossings: netlists rtl layout
+	@status=0; \
+	for corner in ss_lv_hot ff_lv_hot ff_hv_cold ss_lv_cold_bcs ff_hv_hot_wcs; do \
+	  signoff sim $(CROSSINGS) switch otanoise stability clkgen wake --corner $$corner -j $(JOBS) \
+	    --out build/crossings/$$corner || status=1; \
+	done; \
+	for corner in sf_lv_cold fs_lv_cold; do \
+	  signoff sim $(CROSSINGS) switch clkgen --corner $$corner -j $(JOBS) --out build/crossings/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# 20 fixed-seed mismatch samples at tt
+MISMATCH := clkgen.pre_cycles clkgen.nonoverlap_ns wake.pre_cycles wake.cm_error_mv wake.wake_us otanoise.offset_mv
+mismatch: netlists rtl layout
+	signoff sim $(CONFIG) wake clkgen otanoise --corner tt --samples 20 -j $(JOBS) --out build/mismatch
+	python3 benches/spread.py build/mismatch $(MISMATCH)
+
+# The shortened whole-filter benches against waits of 130 us, at tt and over dcgain's 20 samples
+compare: netlists rtl layout
+	signoff sim $(CONFIG) dcgain --corner tt --at settle=130u -j $(JOBS) --out build/compare/dcgain_long
+	signoff sim $(CONFIG) response --corner tt --at settle=130u --out build/compare/response_long
+	signoff sim $(CONFIG) teststep --corner tt --at ncycles=130 --out build/compare/teststep_long
+	signoff sim $(CONFIG) dcgain response teststep --corner tt -j $(JOBS) --out build/compare/short
+	python3 benches/compare.py build/compare
+
 # OTA layout: Magic draws it, then the GDS gets the EXTBlock that Magic leaves off rppd
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout layout-plot
+.PHONY: layout extract layout-plot
 
-layout: build/layout/lewsc_ota.gds
+layout: build/layout/lewsc_ota.gds build/layout/lewsc_ota.spice
 
 build/layout/lewsc_ota.gds: layout/lewsc_ota.tcl layout/finish.py
 	@mkdir -p build/layout
@@ -60,6 +95,15 @@ build/layout/lewsc_ota.gds: layout/lewsc_ota.tcl layout/finish.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lewsc_ota.tcl < /dev/null > build/layout/lewsc_ota.log 2>&1
 	@! grep -i "error" build/layout/lewsc_ota.log
 	$(PYTHON_EXE) layout/finish.py $@
+
+# our own extraction for simulation: one device per schematic transistor, wiring capacitance kept
+extract: build/layout/lewsc_ota.spice
+
+build/layout/lewsc_ota.spice: build/layout/lewsc_ota.gds layout/extract.tcl layout/netlist.py
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@! grep -i "error" build/layout/extract.log
+	$(PYTHON_EXE) layout/netlist.py build/layout/lewsc_ota.magic.spice $@
 
 layout-plot: build/layout/lewsc_ota.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/lewsc_ota_layout.png

@@ -101,5 +101,8 @@ meas tran vcmi_high max v(vcmi) from=36u to=40u
 meas tran vcmi_low min v(vcmi) from=36u to=40u
 let ripple_mv = 1000*(vcmi_high - vcmi_low)
 echo "vcmi_ripple_mv = $&ripple_mv"
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

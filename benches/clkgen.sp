@@ -140,5 +140,8 @@ meas tran ipd avg i(vdd) from=0.5u to=2.5u
 let run_uw = abs(irun) * supply[0] / 1u
 let powerdown_ua = abs(ipd) / 1u
 print run_uw powerdown_ua
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

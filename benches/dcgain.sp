@@ -5,9 +5,8 @@
 .param vdd=1.2
 * The input sits at +level from the start, so the first level grows out of the precharged state
 * once pre ends (en at t_en, two synchroniser cycles, four of pre). Each level is extrapolated to
-* its final value from its clock samples (post.py), so settle only needs to hold enough of the
-* decaying transient for the fit.
-.param t_en=2u t_run={t_en + 6u} settle=20u level=0.3
+* its final value from its clock samples after fit_delay (post.py).
+.param t_en=2u t_run={t_en + 6u} settle=40u level=0.3
 .param t_high={t_run + settle}
 .param t_low={t_high + settle}
 .csparam t_run={t_run}
@@ -16,7 +15,16 @@
 .csparam t_low={t_low}
 .csparam level={level}
 
-bdiff diff 0 v = time < t_high ? level : -level
+* Each step is split as 0.9452, then 0.0337 after 28 periods and the rest after 29, which cancels
+* the ringing of the sampled poles 0.8990 +- 0.0998j (half a ring period is 28.4 periods), so each
+* level is settled to some microvolts when the fit starts, after the last part. The first level
+* grows from the end of pre, which the filter sees one period ahead of an input step at the same
+* edge, so its later parts come at 27 and 28 periods.
+.param shape1=0.94520 shape2=0.97887 fit_delay=30u
+.param t_run2={t_run + 27u} t_run3={t_run + 28u} t_high2={t_high + 28u} t_high3={t_high + 29u}
+.csparam fit_delay={fit_delay}
+bdiff diff 0 v = time < t_run2 ? shape1*level : time < t_run3 ? shape2*level : time < t_high ? level :
++ time < t_high2 ? level*(1 - 2*shape1) : time < t_high3 ? level*(1 - 2*shape2) : -level
 esigp sigp 0 value = {0.6 + 0.5*v(diff)}
 esign sign 0 value = {0.6 - 0.5*v(diff)}
 ven en_drive 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
@@ -42,5 +50,9 @@ echo "high_to = $&t_high" >> dcgain.times
 echo "low_from = $&t_high" >> dcgain.times
 echo "low_to = $&t_low" >> dcgain.times
 echo "step = $&step" >> dcgain.times
+echo "fit_delay = $&fit_delay" >> dcgain.times
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

@@ -54,6 +54,10 @@ echo "ota_power_uw = $&ota_power_uw"
 echo "bias_power_uw = $&bias_power_uw"
 echo "vcmi_v = $&v(vcmi)"
 
+* The servo holds the output at zero, so the input it needs is the input-referred offset.
+let offset_mv = (v(inp) - v(inn))*1e3
+echo "offset_mv = $&offset_mv"
+
 * every device's noise at 10 kHz, for post.py to group by role
 noise v(outp,outn) vin lin 1 10k 10k 1
 setplot noise1
@@ -65,5 +69,8 @@ foreach vector $noisy n.xmr1.nsg13_lv_nmos n.xmr2.nsg13_lv_nmos rvocm
   let density = onoise_{$vector}
   echo "onoise_$vector = $&density" >> otanoise.noise
 end
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

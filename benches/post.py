@@ -6,13 +6,16 @@ import numpy as np
 
 from roles import NetlistError, devices, ota_roles, read_netlist
 from measure import (MeasureError, clock_instants, crossings, mean_over, period_averages,
-                     read_record, read_times, sample, settled_from, settled_level, time_above,
+                     read_record, read_times, sample, settled_from, settled_levels, time_above,
                      tone_amplitude, tone_phasor, whole_cycles, window_values)
 
 OUTPUTS = ["v(outp)", "v(outn)"]
 
-# The first samples after a step carry the OTAs' slewing, which no two-pole fit describes.
-FIT_DELAY = 2e-6
+# The first samples after a step carry slewing and the OTAs' gain at large swings, which no linear
+# two-pole fit describes. On a 130-us record of plain +-0.3 V steps at tt, fits over 40 us from 4 to
+# 8 us differed from the waited gain by at most 0.007%. dcgain shapes its steps and gives its own
+# delay, after the last part of each step.
+FIT_DELAY = 6e-6
 
 # A level or tone that has waited this long is settled as it stands (14 envelope time constants of
 # 9 us, about 1e-6 of a step left), so the benches also print its plain reading for comparison.
@@ -34,20 +37,18 @@ def output_samples(record, times, start, stop):
     return instants, outp - outn, (outp + outn) / 2
 
 
-def level(record, times, start, stop):
-    """Extrapolated final differential level of the segment [start, stop), and its last sample."""
-    _, difference, _ = output_samples(record, times, start + FIT_DELAY, stop)
-    return settled_level(difference), difference[-1]
-
-
-def dc_gains(record, times, prefix):
+def dc_gains(record, times, prefix, delay=FIT_DELAY):
     """DC gain from the extrapolated levels, and from the last samples where they waited long."""
-    high = level(record, times, times[prefix + "high_from"], times[prefix + "high_to"])
-    low = level(record, times, times[prefix + "low_from"], times[prefix + "low_to"])
+    segments = []
+    for level in ("high", "low"):
+        start, stop = times[f"{prefix}{level}_from"], times[f"{prefix}{level}_to"]
+        segments.append(output_samples(record, times, start + delay, stop)[1])
+    high, low = settled_levels(segments)
     step = times[prefix + "step"]
     waited = min(times[prefix + "high_to"] - times[prefix + "high_from"],
                  times[prefix + "low_to"] - times[prefix + "low_from"])
-    return (high[0] - low[0]) / step, (high[1] - low[1]) / step if waited >= SETTLED_WAIT else None
+    waited_gain = (segments[0][-1] - segments[1][-1]) / step if waited >= SETTLED_WAIT else None
+    return (high - low) / step, waited_gain
 
 
 def decibels(ratio, name):
@@ -83,8 +84,8 @@ def response(folder):
 
 def dcgain(folder):
     windows = [f"{level}_{edge}" for level in ("high", "low") for edge in ("from", "to")]
-    record, times = load(folder, "dcgain", OUTPUTS, [*windows, "step"])
-    gain, waited_gain = dc_gains(record, times, "")
+    record, times = load(folder, "dcgain", OUTPUTS, [*windows, "step", "fit_delay"])
+    gain, waited_gain = dc_gains(record, times, "", times["fit_delay"])
     figures = {"dc_gain": gain, "gain_error_pct": (gain - 1) * 100}
     if waited_gain is not None:
         figures["gain_error_waited_pct"] = (waited_gain - 1) * 100
@@ -153,16 +154,16 @@ def teststep(folder):
     period, offset = times["clock_period"], times["sample_offset"]
     toggles = crossings(time, polarity, (polarity.min() + polarity.max()) / 2)
     toggles = toggles[toggles > times["settle_from"]]
-    if len(toggles) < 2:
-        raise MeasureError(f"{len(toggles)} polarity toggles after settle_from, 2 are needed")
+    if len(toggles) < 3:
+        raise MeasureError(f"{len(toggles)} polarity toggles after settle_from, 3 are needed")
 
-    # settled level of the two half-periods that end at the first two toggles
-    levels, lasts = [], []
-    for begin, end in ((times["settle_from"], toggles[0]), (toggles[0], toggles[1])):
+    # settled levels of the half-periods between the first three toggles
+    segments = []
+    for begin, end in zip(toggles[:2], toggles[1:3]):
         instants = clock_instants(period, offset, begin + FIT_DELAY, end)
-        samples = sample(time, record["v(atest)"], instants)
-        levels.append(settled_level(samples))
-        lasts.append(samples[-1])
+        segments.append(sample(time, record["v(atest)"], instants))
+    levels = settled_levels(segments)
+    lasts = [segment[-1] for segment in segments]
 
     expected = 2 * times["cu_units"] / times["k4_units"] * times["vref"]
     step = abs(levels[1] - levels[0])

@@ -56,5 +56,8 @@ echo "tone1_to = $&t_tone1" >> response.times
 echo "tone2_freq = $&f2" >> response.times
 echo "tone2_from = $&t_tone1" >> response.times
 echo "tone2_to = $&t_tone2" >> response.times
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

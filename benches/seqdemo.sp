@@ -50,5 +50,8 @@ let period = clk_b - clk_a
 let toggle_period_cycles = (toggle3 - toggle1) / (2 * period)
 let toggle_spread_cycles = abs((toggle3 - toggle2) - (toggle2 - toggle1)) / period
 print polarity_reset_level toggle_period_cycles toggle_spread_cycles
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

@@ -231,5 +231,8 @@ echo "pm_dm_deg = $dmmin"
 echo "pm_cm_deg = $cmmin"
 echo "pm_dm_test_deg = $dmtest"
 echo "pm_cm_test_deg = $cmtest"
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

@@ -15,5 +15,8 @@ meas dc ron_mid_kohm find ron_kohm at=0.6
 dc va 0.3 0.4 0.01
 let ron_kohm = 10m / (-i(vb)) / 1k
 meas dc ron_vcmi_kohm find ron_kohm at=0.35
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

@@ -4,11 +4,13 @@
 .include fixture.inc
 
 .param vdd=1.2 dvdd=1.2
-* The sequencer starts two cycles after en and toggles every ncycles clocks, so the first two
-* half-periods end near t_en + (ncycles + 3) us and t_en + (2 ncycles + 3) us. post.py extrapolates
-* the settled level of each from its clock samples and takes the one step between them.
+* The sequencer starts two cycles after en and toggles every ncycles clocks, so the first three
+* half-periods end near t_en + (k ncycles + 3) us. The first carries the wake transient of the
+* common mode, which atest sees. post.py extrapolates the settled level of the second and third
+* from their clock samples and takes the one step between them, where the common-mode disturbance
+* of each toggle cancels.
 .param t_en=2u ncycles=25
-.param t_stop={t_en + (2*ncycles + 5)*1u}
+.param t_stop={t_en + (3*ncycles + 5)*1u}
 .param settle_from={t_en + 6u}
 .csparam t_stop={t_stop}
 .csparam settle_from={settle_from}
@@ -60,5 +62,8 @@ echo "vref = $&vref_level" >> teststep.times
 echo "cu_units = 1" >> teststep.times
 echo "k4_units = 4" >> teststep.times
 echo "settle_from = $&settle_from" >> teststep.times
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

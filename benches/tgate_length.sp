@@ -19,5 +19,8 @@ foreach size 130n 200n 300n 500n 1000n 2000n 4000n
   dc vgp 0 1 2m
   meas dc vthp_$size when i(vdp)=current
 end
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

@@ -79,5 +79,8 @@ echo "active_from = $&active_from" >> wake.times
 echo "active_to = $&t_stop" >> wake.times
 echo "final_from = $&active_from" >> wake.times
 echo "input_pp = $&input_pp" >> wake.times
+
+* analysis CPU time, which the CI summary adds up
+rusage time
 .endc
 .end

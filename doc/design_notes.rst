@@ -70,6 +70,16 @@ Positive feedback on the start ramp
    Feedback added to sharpen the start ramp tripled the Newton iterations of the whole-filter run.
    It was removed.
 
+Test block
+----------
+
+Polarity latch at its balance point in power-down
+   At ff, 1.14 V and 100 C the wake bench drew 60 uA in power-down, all of it in the polarity latch
+   of lewsc_test (a kit sg13g2_dlhq_1). phi1 is held low in power-down, so nothing ever wrote the
+   latch, and the operating point left both of its inner nodes at mid-rail with both inverters
+   conducting. The latch is now the kit's sg13g2_dlhrq_1 with its reset on test_en, so it holds 0
+   whenever the test mode is off, the same value as the sequencer's polarity in reset.
+
 Benches
 -------
 
@@ -106,3 +116,74 @@ CI wall time
    +0.063% (N = 100) to -0.125% (N = 70), against a 2% limit. Shorter dcgain windows (5 samples
    instead of 10) were tried and dropped: they moved gain_error_pct at tt from -0.183% to -0.231%,
    the same ringing, for less than a minute of CI time.
+
+Extrapolated levels that missed the waited ones
+   The first short dcgain bench fitted each 20 us level on its own, from 2 us after the step, and
+   gave -0.103% against -0.161% from levels that waited 130 us (tt, schematic). Two things spoil
+   a short fit. The first samples after a 0.6 V step carry slewing and the OTAs' gain at large
+   swings, which no linear two-pole model describes, and a window that ends while the ringing is
+   still tens of millivolts amplifies the few microvolts of sample noise left by reltol = 1e-3.
+   On the 130 us record, fits over the first 20 us of each level moved by 0.4 mV as the start
+   moved from 1 to 8 us. Both levels now share one pair of fitted poles, the fit starts 6 us after
+   each step, and each level lasts 40 us. On the same record, fits over 40 us started from 4 to
+   8 us after the step stay within 0.007% of the waited gain.
+
+Test step taken across the wake transient
+   The first one-step teststep took the step between the first two half-periods. atest is single
+   ended, so it also carries the output common mode, which is still recovering from the wake
+   during the first half-period and moves by tens of microvolts over tens of microseconds after
+   every toggle. No two-pole fit describes that, and the short run gave +0.75% against +0.04% from
+   130 us half-periods. The bench now takes the step between the second and third half-periods,
+   where each level follows a toggle of the same kind and the common-mode disturbance cancels in
+   the difference.
+
+wake_us one clock period short
+   The first wake_us was the last clock sample outside its band. The ADC first sees a settled
+   output one sample later, so the figure was up to one period short. It is now the first sample
+   from which every current and the sampled common mode stay inside their bands, which moved the
+   tt figure from 5.998 to 6.998 us.
+
+String comparison in the stability deck
+   The test-mode branch of the stability deck was never taken, because it tested a string variable
+   (`if $mode = test`), which ngspice's control language did not match. The loop now runs over a
+   number (`foreach testmode 0 1`).
+
+Devices renamed by the extraction
+   wake summed the OTA currents of named devices (`@n.xdut.xbq.xota1.xmt...`) and otanoise grouped
+   the noise by device name. Magic's extraction renames and splits every device, which would have
+   voided both benches with the layout key. Both now find each device's role from its nets in the
+   netlist that signoff writes into the run folder (benches/roles.py).
+
+Layout
+------
+
+Mirrored tap corners
+   The tap procedure assumed x1 < x2, so the mirrored calls drew contacts past the tap (NW.e, pSD.a,
+   Cnt.c, Cnt.g2, M1.c1). It now orders the corners.
+
+Tap strips over the ring
+   The inner ptap strips overlapped the outer ring's contact strip and gave irregular contacts. The
+   strips now stop at the ring's inner edge.
+
+Small gate pads
+   The generator's 0.28 x 0.29 um Metal2 pads on the 0.5 um cascode gates fail M2.d (0.144 um2
+   minimum area). They are lengthened to 0.54 um.
+
+TopMetal1 tab near the MIMs
+   The cms tab between the two CSN units sat within 0.38 um of both MIMs (MIM.e). The two units
+   moved apart to leave a 3.0 um gap.
+
+N+ near the switch well
+   The switch NMOS sat 0.6 um from the switch n-well (NBL.e, from the nBuLay that the deck derives
+   from NWell). The NMOS row moved down to leave 1.0 um.
+
+Port labels on cuts
+   Magic moved labels placed on tap and via cuts onto the cut layers, where LVS did not see them as
+   ports. They now sit on plain metal.
+
+Wire loads of the schematic
+   The schematic's cparasitic estimates failed LVS as ideal elements once the cell was drawn. They
+   were removed, since the extraction carries the wiring. The extraction gives 53 fF on each fold
+   node and 119 fF on the tail against the estimates of 10 and 20 fF, mostly coupling to the tail,
+   vbn and the inputs.
+

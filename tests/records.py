@@ -135,7 +135,8 @@ def dcgain_record(gain, level=0.3, lengths=(25, 25)):
     difference = difference * (1 + 0.5 * glitch(time)) + 0.2 * glitch(time)
     times = {"clock_period": PERIOD, "sample_offset": OFFSET,
              "high_from": PERIOD * starts[0], "high_to": PERIOD * starts[1],
-             "low_from": PERIOD * starts[1], "low_to": PERIOD * starts[2], "step": 2 * level}
+             "low_from": PERIOD * starts[1], "low_to": PERIOD * starts[2], "step": 2 * level,
+             "fit_delay": 6 * PERIOD}
     return {"time": time, **outputs(difference, 0.6 + 0.05 * glitch(time))}, times
 
 

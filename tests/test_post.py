@@ -108,6 +108,15 @@ class DcgainTest(PostTest):
                 self.write("dcgain", columns, times)
                 self.assertAlmostEqual(self.figures("dcgain")["gain_error_pct"], (gain - 1) * 100, delta=1e-4)
 
+    def test_samples_before_the_fit_delay_are_ignored(self):
+        # the shaped input's later parts land before fit_delay and follow no two-pole response
+        columns, times = records.dcgain_record(0.99)
+        for start in (times["high_from"], times["low_from"]):
+            early = (columns["time"] > start + 2e-6) & (columns["time"] < start + 5e-6)
+            columns["v(outp)"] = columns["v(outp)"] + 0.05 * early
+        self.write("dcgain", columns, times)
+        self.assertAlmostEqual(self.figures("dcgain")["dc_gain"], 0.99, delta=1e-7)
+
     def test_long_levels_add_the_waited_reading(self):
         self.write("dcgain", *records.dcgain_record(1.002, lengths=(135, 135)))
         self.assertFigures("dcgain", {"dc_gain": 1.002, "gain_error_pct": 0.2, "gain_error_waited_pct": 0.2},
@@ -214,10 +223,10 @@ class WakeTest(PostTest):
 
 
 class TeststepTest(PostTest):
-    # The step at the first toggle after settle_from is measured; the later ones are far out so
+    # The step at the second toggle after settle_from is measured; the others are far out so
     # that a measure of the wrong step shows.
     def test_known_answer(self):
-        self.write("teststep", *records.teststep_record([-3, 40, 20]))
+        self.write("teststep", *records.teststep_record([40, -3, 20]))
         self.assertFigures("teststep", {"step_v": 0.291, "step_error_pct": -3.0},
                            {"step_v": 1e-6, "step_error_pct": 1e-3})
 
@@ -225,21 +234,21 @@ class TeststepTest(PostTest):
         for error in (2.5, -1.5):
             for inverted in (False, True):
                 with self.subTest(error=error, inverted=inverted):
-                    self.write("teststep", *records.teststep_record([error, 40, 20], inverted=inverted))
+                    self.write("teststep", *records.teststep_record([40, error, 20], inverted=inverted))
                     self.assertAlmostEqual(self.figures("teststep")["step_error_pct"], error, delta=1e-3)
 
     def test_toggle_before_settle_from_is_skipped(self):
-        self.write("teststep", *records.teststep_record([30, 1.5, 40, 20], toggles=(3, 30, 55, 80)))
+        self.write("teststep", *records.teststep_record([30, 40, 1.5, 20], toggles=(3, 30, 55, 80)))
         self.assertAlmostEqual(self.figures("teststep")["step_error_pct"], 1.5, delta=1e-3)
 
     def test_long_half_periods_add_the_waited_reading(self):
-        self.write("teststep", *records.teststep_record([0.8, 40], toggles=(140, 275)))
+        self.write("teststep", *records.teststep_record([40, 0.8, 20], toggles=(140, 275, 410)))
         self.assertFigures("teststep", {"step_v": 0.3024, "step_error_pct": 0.8, "step_error_waited_pct": 0.8},
                            {"step_v": 1e-6, "step_error_pct": 1e-3, "step_error_waited_pct": 1e-3})
 
-    def test_one_toggle_fails(self):
-        self.write("teststep", *records.teststep_record([1], toggles=(30,)))
-        self.assertFails("teststep", "1 polarity toggles after settle_from, 2 are needed")
+    def test_two_toggles_fail(self):
+        self.write("teststep", *records.teststep_record([40, 1], toggles=(30, 55)))
+        self.assertFails("teststep", "2 polarity toggles after settle_from, 3 are needed")
 
     def test_flat_polarity_fails(self):
         columns, times = records.teststep_record([1, 40, 20])
@@ -248,7 +257,7 @@ class TeststepTest(PostTest):
         self.assertFails("teststep", "0 polarity toggles after settle_from")
 
     def test_short_half_period_fails(self):
-        self.write("teststep", *records.teststep_record([1, 40, 20], toggles=(30, 38, 80)))
+        self.write("teststep", *records.teststep_record([40, 1, 20], toggles=(30, 55, 63)))
         self.assertFails("teststep", "too few for a two-pole fit")
 
 

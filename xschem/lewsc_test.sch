@@ -51,9 +51,11 @@ T {mode and polarity} 0 -60 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 40 0 0 0 {name=XTEN VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 0 0 0 0 {name=lXTENa lab=test_en}
 C {lab_pin.sym} 80 0 0 1 {name=lXTENy lab=test_enb}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 300 0 0 0 {name=XPOL VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 210 20 0 0 {name=lXPOLd lab=polarity}
+C {sg13g2_stdcells/sg13g2_dlhrq_1.sym} 300 0 0 0 {name=XPOL VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 210 0 0 0 {name=lXPOLd lab=polarity}
 C {lab_pin.sym} 210 -20 0 0 {name=lXPOLg lab=phi1}
+C {lab_pin.sym} 210 20 0 0 {name=lXPOLr lab=test_en}
+T {reset outside test mode, so power-down never holds the latch at its balance point} 200 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 390 -20 0 1 {name=lXPOLq lab=pol}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 0 0 0 {name=XPOLB VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 480 0 0 0 {name=lXPOLBa lab=pol}
