@@ -187,6 +187,22 @@ def settled_levels(segments):
     return [samples[-1] + offset / (1 - a1 - a2) for samples, offset in zip(segments, solution[2:])]
 
 
+def level_with_poles(samples, pole):
+    """Final value of a sampled transient whose poles are known: y[k] = b + Re(c pole^k).
+
+    With the poles given, only the level and the two mode amplitudes are fitted, which stays well
+    conditioned over a few samples where a free fit of the poles would not.
+    """
+    y = np.asarray(samples, dtype=float)
+    if not abs(pole) < 1:
+        raise MeasureError(f"the pole {pole} does not decay")
+    if len(y) < 6:
+        raise MeasureError(f"{len(y)} samples are too few for a fit with known poles")
+    mode = complex(pole) ** np.arange(len(y))
+    solution, *_ = np.linalg.lstsq(np.column_stack([np.ones(len(y)), mode.real, mode.imag]), y, rcond=None)
+    return solution[0]
+
+
 def settled_level(samples):
     """Final value of a decaying two-pole sampled transient."""
     return settled_levels([samples])[0]

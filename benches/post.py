@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from roles import NetlistError, devices, ota_roles, read_netlist
-from measure import (MeasureError, clock_instants, crossings, mean_over, period_averages,
+from measure import (MeasureError, clock_instants, crossings, level_with_poles, mean_over, period_averages,
                      read_record, read_times, sample, settled_from, settled_levels, time_above,
                      tone_amplitude, tone_phasor, whole_cycles, window_values)
 
@@ -14,7 +14,7 @@ OUTPUTS = ["v(outp)", "v(outn)"]
 # The first samples after a step carry slewing and the OTAs' gain at large swings, which no linear
 # two-pole fit describes. On a 130-us record of plain +-0.3 V steps at tt, fits over 40 us from 4 to
 # 8 us differed from the waited gain by at most 0.007%. dcgain shapes its steps and gives its own
-# delay, after the last part of each step.
+# delay, after the last part of each step, and its poles.
 FIT_DELAY = 6e-6
 
 # A level or tone that has waited this long is settled as it stands (14 envelope time constants of
@@ -37,12 +37,12 @@ def output_samples(record, times, start, stop):
     return instants, outp - outn, (outp + outn) / 2
 
 
-def dc_gains(record, times, prefix, delay=FIT_DELAY):
+def dc_gains(record, times, prefix):
     """DC gain from the extrapolated levels, and from the last samples where they waited long."""
     segments = []
     for level in ("high", "low"):
         start, stop = times[f"{prefix}{level}_from"], times[f"{prefix}{level}_to"]
-        segments.append(output_samples(record, times, start + delay, stop)[1])
+        segments.append(output_samples(record, times, start + FIT_DELAY, stop)[1])
     high, low = settled_levels(segments)
     step = times[prefix + "step"]
     waited = min(times[prefix + "high_to"] - times[prefix + "high_from"],
@@ -83,12 +83,21 @@ def response(folder):
 
 
 def dcgain(folder):
+    """DC gain from shaped steps, whose small remaining ringing is fitted with the known poles."""
     windows = [f"{level}_{edge}" for level in ("high", "low") for edge in ("from", "to")]
-    record, times = load(folder, "dcgain", OUTPUTS, [*windows, "step", "fit_delay"])
-    gain, waited_gain = dc_gains(record, times, "", times["fit_delay"])
+    record, times = load(folder, "dcgain", OUTPUTS, [*windows, "step", "fit_delay", "pole_re", "pole_im"])
+    pole = complex(times["pole_re"], times["pole_im"])
+    levels, lasts = [], []
+    for level in ("high", "low"):
+        start, stop = times[level + "_from"], times[level + "_to"]
+        _, difference, _ = output_samples(record, times, start + times["fit_delay"], stop)
+        levels.append(level_with_poles(difference, pole))
+        lasts.append(difference[-1])
+
+    gain = (levels[0] - levels[1]) / times["step"]
     figures = {"dc_gain": gain, "gain_error_pct": (gain - 1) * 100}
-    if waited_gain is not None:
-        figures["gain_error_waited_pct"] = (waited_gain - 1) * 100
+    if min(times["high_to"] - times["high_from"], times["low_to"] - times["low_from"]) >= SETTLED_WAIT:
+        figures["gain_error_waited_pct"] = ((lasts[0] - lasts[1]) / times["step"] - 1) * 100
     return figures
 
 
@@ -168,7 +177,8 @@ def teststep(folder):
     expected = 2 * times["cu_units"] / times["k4_units"] * times["vref"]
     step = abs(levels[1] - levels[0])
     figures = {"step_v": step, "step_error_pct": 100 * (step - expected) / expected}
-    if toggles[1] - toggles[0] >= SETTLED_WAIT:
+    # toggles come from interpolated crossings, so a 130-cycle half-period may read a little short
+    if min(np.diff(toggles[:3])) >= SETTLED_WAIT - period / 2:
         figures["step_error_waited_pct"] = 100 * (abs(lasts[1] - lasts[0]) - expected) / expected
     return figures
 

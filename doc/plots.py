@@ -1,7 +1,7 @@
 """Datasheet plots of lewsc, drawn from the records that `signoff run` leaves in build/signoff/lewsc.
 
-Generates doc/response_tt.png, doc/wake_tt.png and doc/teststep_tt.png, all from the schematic runs
-at the typical corner. Usage: python3 doc/plots.py [RUN_FOLDER] (default build/signoff/lewsc/spec).
+Generates doc/response_tt.png, doc/dcgain_tt.png, doc/wake_tt.png and doc/teststep_tt.png, all from
+the runs at the typical corner with the extracted OTA. Usage: python3 doc/plots.py [RUN_FOLDER] (default build/signoff/lewsc/spec).
 Needs matplotlib, which only this script uses.
 """
 import os
@@ -17,7 +17,7 @@ from measure import clock_instants, period_averages, sample  # noqa: E402
 from post import OUTPUTS, load, output_samples  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-CAPTION = "schematic, tt (1.2 V, 27 C), signoff run"
+CAPTION = "extracted OTA, tt (1.2 V, 27 C), signoff run"
 
 
 def save(figure, name):
@@ -41,6 +41,20 @@ def response_plot(folder):
     axis.set_ylabel("outp - outn (V)")
     axis.set_title(f"response bench, output sampled at the end of phase 2 ({CAPTION})", fontsize=8)
     save(figure, "response_tt.png")
+
+
+def dcgain_plot(folder):
+    record, times = load(folder, "dcgain", OUTPUTS, ["high_from", "high_to", "low_from", "low_to", "fit_delay"])
+    instants, difference, _ = output_samples(record, times, 0, record["time"][-1])
+    figure, axis = plt.subplots(figsize=(7, 3))
+    axis.plot(instants * 1e6, difference, ".", markersize=2)
+    for level in ("high", "low"):
+        start, stop = times[level + "_from"] + times["fit_delay"], times[level + "_to"]
+        axis.axvspan(start * 1e6, stop * 1e6, alpha=0.15)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("outp - outn (V)")
+    axis.set_title(f"dcgain bench, shaped +-0.3 V steps, fit windows shaded ({CAPTION})", fontsize=8)
+    save(figure, "dcgain_tt.png")
 
 
 def wake_plot(folder):
@@ -74,13 +88,14 @@ def teststep_plot(folder):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(fontsize=8)
-    axis.set_title(f"teststep bench, N = 70 ({CAPTION})", fontsize=8)
+    axis.set_title(f"teststep bench, N = 25 ({CAPTION})", fontsize=8)
     save(figure, "teststep_tt.png")
 
 
 def main(arguments):
     root = arguments[0] if arguments else os.path.join("build", "signoff", "lewsc", "spec")
     response_plot(os.path.join(root, "response", "tt"))
+    dcgain_plot(os.path.join(root, "dcgain", "tt"))
     wake_plot(os.path.join(root, "wake", "tt"))
     teststep_plot(os.path.join(root, "teststep", "tt"))
 

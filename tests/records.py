@@ -136,7 +136,7 @@ def dcgain_record(gain, level=0.3, lengths=(25, 25)):
     times = {"clock_period": PERIOD, "sample_offset": OFFSET,
              "high_from": PERIOD * starts[0], "high_to": PERIOD * starts[1],
              "low_from": PERIOD * starts[1], "low_to": PERIOD * starts[2], "step": 2 * level,
-             "fit_delay": 6 * PERIOD}
+             "fit_delay": 6 * PERIOD, "pole_re": RADIUS * np.cos(ANGLE), "pole_im": RADIUS * np.sin(ANGLE)}
     return {"time": time, **outputs(difference, 0.6 + 0.05 * glitch(time))}, times
 
 

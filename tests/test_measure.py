@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import (MeasureError, clock_instants, crossings, mean_over,  # noqa: E402
+from measure import (MeasureError, clock_instants, crossings, level_with_poles, mean_over,  # noqa: E402
                      period_averages, read_record, read_times, sample, settled_from,
                      settled_level, time_above, tone_amplitude, tone_phasor, whole_cycles)
 
@@ -177,6 +177,30 @@ class SettledLevelTest(unittest.TestCase):
     def test_too_few_samples_fail(self):
         with self.assertRaises(MeasureError):
             settled_level(two_pole(7, 0.3, -0.3, 0))
+
+
+class LevelWithPolesTest(unittest.TestCase):
+    POLE = np.exp(-1 / 9) * np.exp(2j * np.pi * 0.0177)
+
+    def test_final_value_of_a_ringing_record(self):
+        for final, size, phase in ((0.3, -4e-5, 0.4), (-0.2947, 8e-5, 2.0), (0.0, 0.3, -1.0)):
+            with self.subTest(final=final, size=size):
+                samples = two_pole(10, final, size, phase)
+                self.assertAlmostEqual(level_with_poles(samples, self.POLE), final, delta=1e-12)
+
+    def test_slightly_wrong_pole_leaves_a_small_error(self):
+        # a 1% error in the ring angle on a 40 uV residual costs well under a microvolt
+        samples = two_pole(10, 0.3, -4e-5, 0.4)
+        wrong = abs(self.POLE) * np.exp(1.01j * np.angle(self.POLE))
+        self.assertAlmostEqual(level_with_poles(samples, wrong), 0.3, delta=1e-6)
+
+    def test_growing_pole_fails(self):
+        with self.assertRaises(MeasureError):
+            level_with_poles(np.zeros(10), 1.01 * np.exp(0.1j))
+
+    def test_too_few_samples_fail(self):
+        with self.assertRaises(MeasureError):
+            level_with_poles(two_pole(5, 0.3, -4e-5, 0), self.POLE)
 
 
 class TonePhasorTest(unittest.TestCase):

@@ -92,13 +92,17 @@ phase 2, as the ADC samples them, and benches/post.py turns each record into fig
 
 | Bench | What runs | Figures |
 |---|---|---|
-| response | wake, DC levels of +-0.15 V, then 0.3 Vpp tones at 25 kHz (one period) and 100 kHz (two periods), each after 70 us of settling; DFT of the samples over whole periods | dc_gain, gain_25k_db, stop_100k_db (both relative to the DC gain of the same run) |
-| dcgain | steps of +-0.3 V differential, 70 us each; gain from the slope; 20 mismatch samples at tt | gain_error_pct |
+| response | wake, DC levels of +-0.15 V for 20 us each, then 0.3 Vpp tones at 25 kHz (20 us plus one period) and 100 kHz (20 us plus two periods); each level and tone is extrapolated to its steady state by a two-pole fit of its samples | dc_gain, gain_25k_db, stop_100k_db (both relative to the DC gain of the same run) |
+| dcgain | shaped steps of +-0.3 V differential, 40 us each, whose remaining ringing is fitted with the filter's known poles; 20 mismatch samples at tt | gain_error_pct |
 | wake | 10 us of power-down with clock and input running, then 30 us after en | wake_us, active_uw, powerdown_ua, pre_cycles, cm_error_mv, vcmi_v, feedthrough_db |
-| teststep | test mode, sequencer in d_cosim with N = 70, three toggles, two steps after 70 us of settling each | step_error_pct, step_v |
-| stability | each OTA in its filter configuration in both phases, Tian probes, bench DC servos | pm_dm_deg, pm_cm_deg |
-| otanoise | OTA .noise at 10 kHz with per-device shares | pair_share_pct, share_*_pct, gm_us |
+| teststep | test mode, sequencer in d_cosim with N = 25, three toggles; the step between the second and third half-periods, each extrapolated by a two-pole fit | step_error_pct, step_v |
+| stability | each OTA in its filter configuration in both phases, Tian probes, bench DC servos; OTA2 again with the atest gate and 10 pF of the test mode | pm_dm_deg, pm_cm_deg, pm_dm_test_deg, pm_cm_test_deg |
+| otanoise | OTA .noise at 10 kHz with per-device shares, and its input-referred offset at the operating point | pair_share_pct, share_*_pct, gm_us, offset_mv |
 | switch | DC sweep of lewsc_tgate over 0.42 to 0.78 V | ron_max_kohm |
+
+The benches find the OTA's devices by their nets in the netlist that signoff writes into each run
+folder (benches/roles.py), since the extraction renames them. Each deck ends with ngspice's analysis
+time, which `benches/cputime.py` adds up over a run's folders.
 
 wake takes each block's bias current as the sum of the drain currents of its devices that connect to
 vdd, since ngspice's `.probe` reaches only top-level instances. The sequencer draws nothing from dvdd
@@ -107,7 +111,11 @@ sequencer's gate-level netlist exists, it must sit in the fast power-down run on
 with clk running, and its current must count in powerdown_ua (open in signoff/pending).
 
 The own benches clkgen (phase gaps, pre length, power-down lines), seqdemo (polarity period through
-d_cosim) and tgate_length (threshold against length) are run by `make sweeps`, outside CI.
+d_cosim) and tgate_length (threshold against length) are run by `make sweeps`, outside CI. Three more
+targets stay outside CI as well. `make crossings` runs the short benches at the crossings of the
+ranges in benches/crossings.toml, `make mismatch` runs wake, clkgen and otanoise over 20 mismatch
+samples and prints their spread (benches/spread.py), and `make compare` runs the shortened
+whole-filter benches against waits of 130 us (benches/compare.py).
 
 ## Use
 
@@ -115,7 +123,8 @@ Two commands, from a clone:
 
 ```
 make          # netlists from the xschem sources, then the response bench at the typical corner
-make check    # the project's own tests, then signoff run on each configuration in signoff/
+make check    # the project's own tests, the layout and its rule script, then signoff run on
+              # signoff/lewsc_ota.toml and signoff/lewsc.toml, and the CPU summary
 ```
 
 The sign-off is `signoff`, a tool this project needs and does not contain (`signoff help`). Its last
@@ -124,7 +133,8 @@ failed is listed in `signoff/pending`, which CI prints. CI (`.ci/run`) installs 
 `make check`; it fails on `SIGNOFF FAIL`.
 
 The tools come with the machine: ngspice 45, xschem, Icarus Verilog 13 (d_cosim through ngspice's
-ivlng), Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots
+ivlng), Magic, netgen and KLayout, Python 3 with NumPy, the Python named by `$PYTHON_EXE` with KLayout's
+module (layout/rules.py, layout/plot.py), and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots
 (`python3 doc/plots.py`, outside CI) also need matplotlib.
 
 ## Files
@@ -134,7 +144,8 @@ ivlng), Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. The datas
 | xschem/ | leaf cells as xschem schematics: lewsc_ota, lewsc_tgate, lewsc_caps, lewsc_bias, lewsc_clkgen, lewsc_test |
 | spice/ | the levels above: lewsc_biquad and the top level lewsc |
 | rtl/ | lewsc_sequencer, SystemVerilog |
-| benches/ | ngspice decks, the bench fixture, the sequencer's d_cosim wrapper and the measurement code |
-| signoff/ | the configuration, the locked limits and the list of open items |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| benches/ | ngspice decks, the bench fixture, the sequencer's d_cosim wrapper, the measurement code and the crossings configuration |
+| layout/ | the Magic script of lewsc_ota, its extraction script, the rule script and the plot script |
+| signoff/ | the configurations of the filter and of the drawn OTA, the locked limits and the list of open items |
+| tests/ | tests of the measurement and rule code, with their inputs in tests/cases/, and the layout fault in tests/faults/ |
 | doc/ | the datasheet with its plots and their script, the design review table and the design notes |
