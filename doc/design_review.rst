@@ -121,3 +121,54 @@ still open.
        powerdown_ua.
      - wake at fast, once the flow's netlist exists; open until then
      - open, in signoff/pending: the sequencer's gate-level netlist does not exist yet
+   * - 13
+     - Once the OTA's layout key is set, the filter decks simulate the extraction, whose devices are
+       renamed. wake read the OTA currents by device name, so wake_time, active_power and
+       powerdown_current would be voided at every corner, and otanoise's per-device shares with them.
+     - blocks three rows
+     - wake and otanoise find each device's role from its nets in the netlist that signoff writes
+       into the run folder (benches/roles.py), tested on small netlists written for it.
+     - wake and otanoise on the extraction at every corner
+     - held: wake and otanoise ran on the extracted OTA at tt, slow and fast (CI_RUN)
+   * - 15
+     - The 70 us waits leave about -1.4e-4 of each step, a -0.02% bias in the long dcgain bench, so a
+       shorter bench that extrapolates the true final value would differ from it by twice the 0.01%
+       tolerance.
+     - blocks the bench-shortening check
+     - Compare once, outside CI, against waits of 130 us (`make compare`).
+     - dcgain at tt and over the 20 samples, short against long
+     - held: short minus long COMPARE_DCGAIN
+   * - 16
+     - A level at 0 V input is not settled after the precharge, because the OTA1 offset charges K1,
+       K4 and Cu each cycle (about 9/4 Vos1 at the output, sigma about 0.55 mV), so a slope from 0 V
+       to +0.3 V has about 0.18% sigma against the 0.15% row.
+     - blocks dc_gain_sigma (a false miss)
+     - The gain is always taken between two settled levels of opposite sign, so the offset cancels,
+       and the short bench is compared over the 20 samples as well as at tt.
+     - dcgain's 20 samples, short against long
+     - held: sigma COMPARE_SIGMA
+   * - R1
+     - CI spent about 12,500 CPU-seconds in simulation (dcgain 23 runs of about 320 s, teststep up to
+       1,000 s a run), which is about 105 minutes on a 2-core machine against CI's 120.
+     - blocks CI on a smaller machine
+     - dcgain splits each step so that the poles' ringing cancels and fits the remainder with the
+       known poles, response fits its levels and tones, teststep measures one step with N = 25, and
+       the OTA's own extraction merges its fingers into one device per transistor.
+     - the CPU summary of each CI run (benches/cputime.py), and `make compare` for the accuracy
+     - held: CI_CPU
+   * - R2
+     - wake_us took the last clock sample outside its band, so it read up to one period short of
+       the first sample that the ADC sees settled.
+     - costs margin on wake_time
+     - wake_us is the first sample from which every current and the sampled common mode stay inside
+       their bands.
+     - wake (`wake_us`), tests/test_post.py
+     - held: wake_us 6.998 us at every corner and crossing
+   * - R3
+     - Stability was shown in normal mode only, while in test mode outp also carries the atest gate
+       and 10 pF.
+     - can hide a test-mode ringing
+     - The stability bench runs OTA2 again with the atest gate and 10 pF in both phases.
+     - stability (`pm_dm_test_deg`, `pm_cm_test_deg`)
+     - held: CI_TESTMODE
+
