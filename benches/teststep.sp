@@ -9,7 +9,7 @@
 * common mode, which atest sees. post.py extrapolates the settled level of the second and third
 * from their clock samples and takes the one step between them, where the common-mode disturbance
 * of each toggle cancels.
-.param t_en=2u ncycles=25
+.param t_en=2u ncycles=40
 .param t_stop={t_en + (3*ncycles + 5)*1u}
 .param settle_from={t_en + 6u}
 .csparam t_stop={t_stop}

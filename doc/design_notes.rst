@@ -128,6 +128,25 @@ Extrapolated levels that missed the waited ones
    each step, and each level lasts 40 us. On the same record, fits over 40 us started from 4 to
    8 us after the step stay within 0.007% of the waited gain.
 
+Free fits that drifted over the mismatch samples
+   With the extracted OTA, the 40 us fits of five mismatch samples differed from their 130 us
+   levels by up to 0.012%, scattered in both directions, because 34 samples of a ring that is
+   still some millivolts high leave the fitted poles loose. dcgain now splits each step so that the
+   ringing of the known poles cancels (0.9452 of the step, 0.0337 after 28 periods, the rest after
+   29) and fits the remaining tens of microvolts with those poles fixed. The first level needed its
+   later parts one period earlier (27 and 28 periods), because the filter sees the end of pre one
+   period ahead of an input step at the same edge: with the parts at 28 and 29 it still rang by
+   1 mV, with 27 and 28 by tens of microvolts. Over the 20 samples the largest difference to the
+   130 us levels is now 0.0013%.
+
+Finger-by-finger extraction
+   Magic extracts each gate finger as its own device, 118 transistors for the OTA's 35, and a
+   dcgain run at tt took 236 s of analysis time against 192 s on the schematic (23% more). The
+   simulations now use the project's own extraction (layout/extract.tcl with Magic's
+   `ext2spice merge conservative`), one instance per transistor with m equal to its finger count,
+   which keeps all the wiring capacitance and passes the same LVS. The same run then took 129.8 s
+   against 132.1 s on the schematic.
+
 Test step taken across the wake transient
    The first one-step teststep took the step between the first two half-periods. atest is single
    ended, so it also carries the output common mode, which is still recovering from the wake
@@ -136,6 +155,14 @@ Test step taken across the wake transient
    130 us half-periods. The bench now takes the step between the second and third half-periods,
    where each level follows a toggle of the same kind and the common-mode disturbance cancels in
    the difference.
+
+Test step too short to fit
+   With N = 25, two runs of the same circuit at tt, whose extracted capacitors Magic had written in
+   another order, gave step errors of -0.001% and -0.191%, although their sampled records agreed
+   within microvolts. Each fit took 19 samples of a ring still tens of millivolts from its level, so
+   the fit magnified the solver's microvolts into a third of a millivolt. With N = 40 the same pair
+   of runs gave +0.016% and +0.040%, against +0.006% from 130-cycle half-periods, for about 160 s
+   more analysis time a run.
 
 wake_us one clock period short
    The first wake_us was the last clock sample outside its band. The ADC first sees a settled

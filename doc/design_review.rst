@@ -152,7 +152,7 @@ still open.
        1,000 s a run), which is about 105 minutes on a 2-core machine against CI's 120.
      - blocks CI on a smaller machine
      - dcgain splits each step so that the poles' ringing cancels and fits the remainder with the
-       known poles, response fits its levels and tones, teststep measures one step with N = 25, and
+       known poles, response fits its levels and tones, teststep measures one step with N = 40, and
        the OTA's own extraction merges its fingers into one device per transistor.
      - the CPU summary of each CI run (benches/cputime.py), and `make compare` for the accuracy
      - held: CI_CPU

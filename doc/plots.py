@@ -88,7 +88,7 @@ def teststep_plot(folder):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(fontsize=8)
-    axis.set_title(f"teststep bench, N = 25 ({CAPTION})", fontsize=8)
+    axis.set_title(f"teststep bench, N = 40 ({CAPTION})", fontsize=8)
     save(figure, "teststep_tt.png")
 
 

@@ -95,7 +95,7 @@ phase 2, as the ADC samples them, and benches/post.py turns each record into fig
 | response | wake, DC levels of +-0.15 V for 20 us each, then 0.3 Vpp tones at 25 kHz (20 us plus one period) and 100 kHz (20 us plus two periods); each level and tone is extrapolated to its steady state by a two-pole fit of its samples | dc_gain, gain_25k_db, stop_100k_db (both relative to the DC gain of the same run) |
 | dcgain | shaped steps of +-0.3 V differential, 40 us each, whose remaining ringing is fitted with the filter's known poles; 20 mismatch samples at tt | gain_error_pct |
 | wake | 10 us of power-down with clock and input running, then 30 us after en | wake_us, active_uw, powerdown_ua, pre_cycles, cm_error_mv, vcmi_v, feedthrough_db |
-| teststep | test mode, sequencer in d_cosim with N = 25, three toggles; the step between the second and third half-periods, each extrapolated by a two-pole fit | step_error_pct, step_v |
+| teststep | test mode, sequencer in d_cosim with N = 40, three toggles; the step between the second and third half-periods, each extrapolated by a two-pole fit | step_error_pct, step_v |
 | stability | each OTA in its filter configuration in both phases, Tian probes, bench DC servos; OTA2 again with the atest gate and 10 pF of the test mode | pm_dm_deg, pm_cm_deg, pm_dm_test_deg, pm_cm_test_deg |
 | otanoise | OTA .noise at 10 kHz with per-device shares, and its input-referred offset at the operating point | pair_share_pct, share_*_pct, gm_us, offset_mv |
 | switch | DC sweep of lewsc_tgate over 0.42 to 0.78 V | ron_max_kohm |
