@@ -6,7 +6,7 @@
 * The input sits at +level from the start, so the first level grows out of the precharged state
 * once pre ends (en at t_en, two synchroniser cycles, four of pre). Each level is extrapolated to
 * its final value from its clock samples after fit_delay (post.py).
-.param t_en=2u t_run={t_en + 6u} settle=40u level=0.3
+.param t_en=2u t_run={t_en + 6u} settle=36u level=0.3
 .param t_high={t_run + settle}
 .param t_low={t_high + settle}
 .csparam t_run={t_run}

@@ -6,7 +6,7 @@
 * Two DC levels from the precharged state, then the two tones. Each tone starts as -cos, so the
 * input stays continuous at the -amplitude level, and lasts settle plus whole periods. post.py
 * extrapolates the levels and fits each tone's steady state over its whole segment.
-.param t_en=2u t_run={t_en + 6u} settle=20u
+.param t_en=2u t_run={t_en + 6u} settle=14u
 .param amplitude=0.15 f1=25k f2=100k periods1=1 periods2=2
 .param t_high={t_run + settle}
 .param t_low={t_high + settle}
