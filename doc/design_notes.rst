@@ -139,6 +139,14 @@ Free fits that drifted over the mismatch samples
    1 mV, with 27 and 28 by tens of microvolts. Over the 20 samples the largest difference to the
    130 us levels is now 0.0013%.
 
+Simulation time that moved between CI runs
+   The CI run of commit f144090 summed 7,151 s of analysis time, above the 7,000 s budget, with a
+   teststep run of 591 s, while the same dcgain deck had taken about 145 s a run in an earlier CI
+   run and 190 to 210 s in this one. The dcgain levels were cut from 40 to 36 us, which leaves the
+   six samples after the last part of the step that the fit with known poles needs, and the
+   response levels and tone waits from 20 to 14 us. Against the 130 us runs they stay within
+   0.004% on any dcgain sample and 0.001 dB on the response, and the next CI run summed 5,597 s.
+
 Finger-by-finger extraction
    Magic extracts each gate finger as its own device, 118 transistors for the OTA's 35, and a
    dcgain run at tt took 236 s of analysis time against 192 s on the schematic (23% more). The

@@ -4,10 +4,12 @@ Design review
 The plan was reviewed before any circuit was drawn, from the requirements and the plan alone, by
 working concrete cases through it (headroom, range, stability and start-up at the worst corner, the
 logic's sequences, the CPU time of the longest run). Only faults shown with a failing case were kept.
-The plan was then fixed, and no limit was eased. A second reading of the plan added case 12. The
+The plan was then fixed, and no limit was eased. A second reading of the plan added case 12, and a
+review of the layout, model and logic plan added cases 13 to 17 (14 and 17 belong to the model and
+logic work, which is not built yet). Rows R1 to R3 are repairs from the review of the first cut. The
 fifth column names the bench that covers each case and the figure it prints. The status gives what
-the CI run of commit c40beb9 showed on the schematic, and `signoff/pending` lists every case that is
-still open.
+the CI run of commit cb01583 showed with the extracted OTA, unless it names another run, and
+`signoff/pending` lists every case that is still open.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +29,7 @@ still open.
      - The plates swing between vref and vss, in opposite phases on the two sides, with the sides
        swapped by polarity, so the injected charge is Cu·vref at every supply.
      - teststep at slow and fast (`step_error_pct`)
-     - held: step_error_pct -0.092% at slow, -0.254% at fast
+     - held: step_error_pct +0.151% at slow, -0.035% at fast
    * - 2
      - With K4 = K5 = 0.16 and K6 = 0.226 the first integrator swings 1.41 times the output, which
        leaves its outputs 60 mV outside the saturated range at slow for 0.6 Vpp.
@@ -36,14 +38,14 @@ still open.
        input.
      - dcgain with ±0.3 V differential steps at every corner (`gain_error_pct`); THD from the model
        once it exists
-     - held: gain_error_pct -0.154% at slow, -0.196% at tt, -0.268% at fast; THD not built
+     - held: gain_error_pct -0.122% at slow, -0.142% at tt, -0.230% at fast; THD not built
    * - 3
      - A common mode taken from vdd/2 gives 0.57 V at slow and 0.63 V at fast against the required
        0.6 V, and loads the input capacitors with 36 fC of common-mode charge a cycle.
      - blocks the stated output common mode
      - The vocm pin (0.6 V from the ADC) is the reference of the signal plates and of the CMFB.
      - wake at every corner (`cm_error_mv`)
-     - held: cm_error_mv from -5.32 (slow) to +3.87 (fast)
+     - held: cm_error_mv from -5.86 (slow) to +2.56 (fast)
    * - 4
      - A supply header on the clock generator lets the complement lines sag in power-down, so the
        PMOS halves of the switches conduct and tie the input, the outputs and vref together. The
@@ -52,14 +54,14 @@ still open.
      - Ungated end stages forced by en hold every phase low and every complement high. The en
        synchroniser and the pre counter sit on ungated vdd and are held in reset while en is low.
      - wake at every corner (`pre_cycles`, `feedthrough_db`)
-     - held: pre_cycles 4 and feedthrough_db -160.3 dB or lower at every corner
+     - held: pre_cycles 4 and feedthrough_db -163.5 dB or lower at every corner
    * - 5
      - The response bench had no DC reference and no amplitude, so a 0.5% DC gain error shifts its
        figure by 0.043 dB unseen.
      - costs margin
      - The deck measures the DC gain at 0.3 Vpp in the same run and gives both tones relative to it.
      - response (`dc_gain`, `gain_25k_db`, `stop_100k_db`)
-     - held: dc_gain 0.99706 to 0.99843 in the response runs
+     - held: dc_gain 0.99752 to 0.99845 in the response runs
    * - 6
      - At slow, 1.14 V and −20 C a minimum-length switch at mid-rail has both halves below
        threshold. Its resistance is high and changes strongly with the signal.
@@ -67,7 +69,7 @@ still open.
      - Long-channel transmission gates, with L chosen from a threshold-against-length sweep at slow
        and cold.
      - switch at slow (`ron_max_kohm`), dcgain at slow
-     - held: ron_max_kohm 9.10 at slow; gain_error_pct -0.154% at slow
+     - held: ron_max_kohm 9.10 at slow, gain_error_pct -0.122% at slow
    * - 7
      - A reference divider reconnected at enable, with a few microamperes into about 24 pF, has a
        time constant of 1.8 to 5 us, so a 4-cycle precharge writes a 60 to 260 mV reference error
@@ -76,7 +78,7 @@ still open.
      - vocm comes from its pin. vcmi gets a stiff path during pre, which lasts at least five time
        constants of the vcmi network.
      - wake at every corner (`vcmi_v`, `cm_error_mv`, `wake_us`)
-     - held: vcmi_v 0.320 to 0.375 V, wake_us 5.998 at every corner
+     - held: vcmi_v 0.320 to 0.375 V, wake_us 6.998 at every corner
    * - 8
      - In power-down the bench keeps pulling 5 uA from iref, which either flows from vdd or drives the
        pin out of range. The sequencer keeps clocking on dvdd where no bench sees it.
@@ -85,7 +87,7 @@ still open.
        vss. The sequencer is held in reset with its clock gated by en and test_en. powerdown_ua sums
        vdd and dvdd.
      - wake at fast (`powerdown_ua`)
-     - held for vdd: powerdown_ua 0.452 at fast; the sequencer's gates are case 12
+     - held for vdd: powerdown_ua 0.451 at fast, and the sequencer's gates are case 12
    * - 9
      - At fast, a 440 uS pair with 90 uW leaves NMOS sinks and PMOS sources that give the pair only 54
        to 60% of the noise at 10 kHz.
@@ -101,7 +103,7 @@ still open.
      - costs margin
      - gm from the normal-mode load: at least 170 uS, 260 uS with margin.
      - stability and dcgain at every corner (`pm_dm_deg`, `pm_cm_deg`, `gain_error_pct`)
-     - held: pm_dm_deg 81.7 or more, pm_cm_deg 91.1 or more
+     - held: pm_dm_deg 80.2 or more, pm_cm_deg 91.7 or more
    * - 11
      - The CI estimate counted 220 transistors and left out the planted faults, which gives 90 to 150
        CPU-minutes instead of the planned figure.
@@ -109,7 +111,7 @@ still open.
      - Settling waits cut to 70 us, faults aimed at short rows, the first response run timed and the
        bench lengths set from it.
      - CI wall time recorded with each run in the README
-     - held: 1691 s of CI wall time on 8 cores
+     - held: 1017 s of CI wall time on 8 cores
    * - 12
      - The power-down row sums vdd and dvdd, but no bench loads dvdd with the sequencer's
        transistors: it is SystemVerilog, and in d_cosim it draws nothing. A routed sequencer that
@@ -129,7 +131,7 @@ still open.
      - wake and otanoise find each device's role from its nets in the netlist that signoff writes
        into the run folder (benches/roles.py), tested on small netlists written for it.
      - wake and otanoise on the extraction at every corner
-     - held: wake and otanoise ran on the extracted OTA at tt, slow and fast (CI_RUN)
+     - held: wake and otanoise ran on the extracted OTA at tt, slow and fast, with wake_us 6.998 us and pair_share_pct 81.5% or more
    * - 15
      - The 70 us waits leave about -1.4e-4 of each step, a -0.02% bias in the long dcgain bench, so a
        shorter bench that extrapolates the true final value would differ from it by twice the 0.01%
@@ -137,7 +139,7 @@ still open.
      - blocks the bench-shortening check
      - Compare once, outside CI, against waits of 130 us (`make compare`).
      - dcgain at tt and over the 20 samples, short against long
-     - held: short minus long COMPARE_DCGAIN
+     - held: short minus long -0.0010% at tt, +0.0002% on the mean of the 20 samples (make compare, commit cb01583)
    * - 16
      - A level at 0 V input is not settled after the precharge, because the OTA1 offset charges K1,
        K4 and Cu each cycle (about 9/4 Vos1 at the output, sigma about 0.55 mV), so a slope from 0 V
@@ -146,7 +148,7 @@ still open.
      - The gain is always taken between two settled levels of opposite sign, so the offset cancels,
        and the short bench is compared over the 20 samples as well as at tt.
      - dcgain's 20 samples, short against long
-     - held: sigma COMPARE_SIGMA
+     - held: sigma 0.0506% short against 0.0510% long (make compare, commit cb01583)
    * - R1
      - CI spent about 12,500 CPU-seconds in simulation (dcgain 23 runs of about 320 s, teststep up to
        1,000 s a run), which is about 105 minutes on a 2-core machine against CI's 120.
@@ -155,7 +157,7 @@ still open.
        known poles, response fits its levels and tones, teststep measures one step with N = 40, and
        the OTA's own extraction merges its fingers into one device per transistor.
      - the CPU summary of each CI run (benches/cputime.py), and `make compare` for the accuracy
-     - held: CI_CPU
+     - held: 5,597 s of analysis time in 43 runs, the longest 463 s
    * - R2
      - wake_us took the last clock sample outside its band, so it read up to one period short of
        the first sample that the ADC sees settled.
@@ -170,5 +172,5 @@ still open.
      - can hide a test-mode ringing
      - The stability bench runs OTA2 again with the atest gate and 10 pF in both phases.
      - stability (`pm_dm_test_deg`, `pm_cm_test_deg`)
-     - held: CI_TESTMODE
+     - held: pm_dm_test_deg 90.2 deg or more, pm_cm_test_deg 98.3 deg or more
 

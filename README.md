@@ -28,27 +28,30 @@ n[7:0], rst_n, test_en, en -> lewsc_sequencer (SystemVerilog on dvdd) -> polarit
 
 ## Results
 
-All figures below come from one CI run of `.ci/run` on a clean clone of commit c40beb9 with an empty
-HOME, on 2026-12-24 (`signoff run signoff/lewsc.toml`, verdict SIGNOFF OPEN). Every figure is from
-the schematic netlists with junction areas and estimated wire loads. No layout is extracted yet. The
-worst value is the one of the three corners (tt, slow, fast) that lies nearest its limit, or the
-corner that the row names.
+All figures below come from one CI run of `.ci/run` on a clean clone of commit cb01583 with an empty
+HOME, on 2026-12-24 (`signoff run signoff/lewsc_ota.toml`, SIGNOFF PASS, and `signoff run
+signoff/lewsc.toml`, SIGNOFF OPEN). The whole-filter rows simulate lewsc_ota as extracted from its
+layout, with its wiring capacitance, and the other cells from their schematic netlists with junction
+areas. The worst value is the one of the three corners (tt, slow, fast) that lies nearest its limit,
+or the corner that the row names.
 
 | Row | Limit | Worst | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| function_typical | -3.0 +- 0.5 dB at 25 kHz | -3.012 dB | tt | schematic | met | CI, c40beb9 |
-| response_25k | -3.0 +- 0.5 dB at 25 kHz | -3.016 dB | fast | schematic | met (the specification asks for the extracted OTA, not drawn yet) | CI, c40beb9 |
-| stopband_100k | at most -21 dB | -24.62 dB | slow | schematic | met | CI, c40beb9 |
-| dc_gain | within 0.5% of unity | -0.268% | fast | schematic | met | CI, c40beb9 |
-| dc_gain_sigma | at most 0.15% | 0.046% | tt, 20 samples | schematic | met | CI, c40beb9 |
-| wake_time | at most 20 us | 5.998 us | every corner | schematic | met (the specification asks for the extracted OTA, not drawn yet) | CI, c40beb9 |
-| active_power | at most 280 uW | 100.1 uW | tt | schematic | met | CI, c40beb9 |
-| powerdown_current | at most 2 uA | 0.452 uA | fast | schematic | met for the analog part and the sequencer's output buffer; the sequencer's gates are not counted yet (signoff/pending) | CI, c40beb9 |
-| test_step | within 2% | -0.254% | fast | schematic | met | CI, c40beb9 |
-| stability_differential | at least 60 deg | 81.7 deg | slow | schematic | met | CI, c40beb9 |
-| stability_common_mode | at least 45 deg | 91.1 deg | fast | schematic | met | CI, c40beb9 |
-| noise_share | at least 60% | 81.5% | fast | schematic | met | CI, c40beb9 |
-| switch_resistance (stretch) | at most 20 kOhm | 9.10 kOhm | slow | schematic | met | CI, c40beb9 |
+| function_typical | -3.0 +- 0.5 dB at 25 kHz | -3.016 dB | tt | extracted OTA | met | CI, cb01583 |
+| response_25k | -3.0 +- 0.5 dB at 25 kHz | -3.022 dB | fast | extracted OTA | met | CI, cb01583 |
+| stopband_100k | at most -21 dB | -24.635 dB | slow | extracted OTA | met | CI, cb01583 |
+| dc_gain | within 0.5% of unity | -0.230% | fast | extracted OTA | met | CI, cb01583 |
+| dc_gain_sigma | at most 0.15% | 0.050% | tt, 20 samples | extracted OTA | met | CI, cb01583 |
+| wake_time | at most 20 us | 6.998 us | every corner | extracted OTA | met | CI, cb01583 |
+| active_power | at most 280 uW | 100.3 uW | tt | extracted OTA | met | CI, cb01583 |
+| powerdown_current | at most 2 uA | 0.451 uA | fast | extracted OTA | met for the analog part and the sequencer's output buffer; the sequencer's gates are not counted yet (signoff/pending) | CI, cb01583 |
+| powerdown_fast_low_supply (own row) | at most 2 uA | 0.413 uA | fast at 1.14 V | extracted OTA | met | CI, cb01583 |
+| test_step | within 2% | +0.151% | slow | extracted OTA | met | CI, cb01583 |
+| stability_differential | at least 60 deg | 80.2 deg | slow | extracted OTA | met | CI, cb01583 |
+| stability_common_mode | at least 45 deg | 91.7 deg | fast | extracted OTA | met | CI, cb01583 |
+| noise_share | at least 60% | 81.5% | fast | extracted OTA | met | CI, cb01583 |
+| noise_share_drawn (lewsc_ota) | at least 60% | 81.5% | fast | extracted OTA | met | CI, cb01583 |
+| switch_resistance (stretch) | at most 20 kOhm | 9.10 kOhm | slow | schematic (lewsc_tgate alone) | met | CI, cb01583 |
 | output_noise | at most 200 uV rms | none | | model | not built (signoff/pending) | none |
 | model_agreement | within 0.2 dB | none | | model | not built (signoff/pending) | none |
 | thd (stretch) | at most -60 dBc | none | | model | not built; a stretch row, printed by signoff as not measured | none |
@@ -58,10 +61,21 @@ corner that the row names.
 | logic_hold_slack | at least 0 ns | none | | flow | not built (signoff/pending) | none |
 | logic_route | no violation | none | | flow | not built (signoff/pending) | none |
 
-The CI run took 1691 s of wall time on 8 cores, 1682 s of it in the spec check. Its longest runs
-were teststep (708 to 755 s a corner), response (529 to 573 s) and dcgain (about 280 s a corner or
-sample, 23 runs). The first full response run at tt took 11 min 5 s with seven other runs beside it.
-The figures of each corner, the OTA's noise shares and the main curves are in doc/datasheet.rst.
+lewsc_ota also passes DRC (no error), LVS (43 devices and 19 ports) and its layout fault in that
+run, and layout/rules.py measures 13.950 um as the largest distance of an N+ area outside a well from a
+substrate tie (LU.b, at most 20 um) and no wide-line spacing below its rule.
+
+The CI run took 1017 s of wall time on 8 cores. Summed from its run folders by benches/cputime.py,
+its 43 ngspice runs took 5597.3 s of analysis time, against a budget of 7,000 s, and the longest
+run took 463.4 s (teststep at fast), against 600 s. The same CPU summary ends every CI run. The
+analysis time of one deck varies between CI runs on this machine by up to about 35%. A dcgain run
+with 40 us levels took about 145 s in the CI run of commit e1ab698 and 190 to 210 s in that of commit
+f144090, which summed 7,151 s with a longest run of 591 s. The levels were then cut to 36 us
+(dcgain) and 14 us (response), compared against 130 us waits in the datasheet.
+signoff starts the runs in the order of the limit rows, so the three teststep runs, the longest,
+started 485 s into the spec check, after the 23 dcgain runs. On 2 cores the simulation alone would
+take about 47 minutes. The figures of each corner, the OTA's noise shares, the layout, the crossings,
+the mismatch runs and the main curves are in doc/datasheet.rst.
 
 ## Pins
 
@@ -92,8 +106,8 @@ phase 2, as the ADC samples them, and benches/post.py turns each record into fig
 
 | Bench | What runs | Figures |
 |---|---|---|
-| response | wake, DC levels of +-0.15 V for 20 us each, then 0.3 Vpp tones at 25 kHz (20 us plus one period) and 100 kHz (20 us plus two periods); each level and tone is extrapolated to its steady state by a two-pole fit of its samples | dc_gain, gain_25k_db, stop_100k_db (both relative to the DC gain of the same run) |
-| dcgain | shaped steps of +-0.3 V differential, 40 us each, whose remaining ringing is fitted with the filter's known poles; 20 mismatch samples at tt | gain_error_pct |
+| response | wake, DC levels of +-0.15 V for 14 us each, then 0.3 Vpp tones at 25 kHz (14 us plus one period) and 100 kHz (14 us plus two periods); each level and tone is extrapolated to its steady state by a two-pole fit of its samples | dc_gain, gain_25k_db, stop_100k_db (both relative to the DC gain of the same run) |
+| dcgain | shaped steps of +-0.3 V differential, 36 us each, whose remaining ringing is fitted with the filter's known poles; 20 mismatch samples at tt | gain_error_pct |
 | wake | 10 us of power-down with clock and input running, then 30 us after en | wake_us, active_uw, powerdown_ua, pre_cycles, cm_error_mv, vcmi_v, feedthrough_db |
 | teststep | test mode, sequencer in d_cosim with N = 40, three toggles; the step between the second and third half-periods, each extrapolated by a two-pole fit | step_error_pct, step_v |
 | stability | each OTA in its filter configuration in both phases, Tian probes, bench DC servos; OTA2 again with the atest gate and 10 pF of the test mode | pm_dm_deg, pm_cm_deg, pm_dm_test_deg, pm_cm_test_deg |
