@@ -139,6 +139,13 @@ Free fits that drifted over the mismatch samples
    1 mV, with 27 and 28 by tens of microvolts. Over the 20 samples the largest difference to the
    130 us levels is now 0.0013%.
 
+Extraction written in another order on every build
+   Magic numbers the extracted capacitors in another order on each run, so every build gave the
+   solver another matrix order. A clean-clone CI run of commit 2ffd38c, whose circuit equals that of
+   the passing run of commit cb01583, lost dcgain sample 7 to 'timestep too small' at a clock edge
+   (41 us, node clk), the failure of the entry on Newton stalls above. The project's netlist step now
+   sorts the capacitors by their nets, so every build writes the same netlist.
+
 Simulation time that moved between CI runs
    The CI run of commit f144090 summed 7,151 s of analysis time, above the 7,000 s budget, with a
    teststep run of 591 s, while the same dcgain deck had taken about 145 s a run in an earlier CI

@@ -35,6 +35,15 @@ def tidy(lines):
             continue
         kept.append(line)
 
+    # Magic numbers the capacitors in another order on every run, and the order moves the solver's
+    # steps. Sorted by their nets and renumbered, the netlist is the same from every build.
+    capacitors = sorted((line for line in kept if line.split() and line.split()[0][0] in "Cc"),
+                        key=lambda line: (sorted(line.split()[1:3]), line.split()[3]))
+    first = next((number for number, line in enumerate(kept) if line in capacitors), len(kept))
+    others = [line for line in kept if line not in capacitors]
+    renumbered = [" ".join([f"C{number}", *line.split()[1:]]) for number, line in enumerate(capacitors)]
+    kept = others[:first] + renumbered + others[first:]
+
     # Nets that only capacitors touch, the rppd bodies among them, get 1e15 ohm to ground:
     # otherwise the operating point has no DC path to them.
     wired = set()
