@@ -9,7 +9,7 @@ the CMFB capacitors and both integrators are precharged during the first four cl
 enable. A test mode injects a known charge step and routes the output to the atest pin.
 
 Unless a section names another run, every figure on this page comes from the CI run of commit
-cb01583 on a clean clone with an empty HOME (`signoff run signoff/lewsc.toml`, SIGNOFF OPEN). That
+a6acf11 on a clean clone with an empty HOME (`signoff run signoff/lewsc.toml`, SIGNOFF OPEN). That
 run simulates lewsc_ota as extracted from its layout (with wiring capacitance) and the other cells
 from their schematic netlists with junction areas. The Python model does not exist yet, so the model
 figures (output noise, THD and the model's agreement with the transistors) are missing. The pins are
@@ -48,7 +48,7 @@ reference current is 5 uA, sunk by a kit NMOS mirror. Each output carries 2 pF a
 Performance
 -----------
 
-.. list-table:: Extracted OTA, CI run of commit cb01583
+.. list-table:: Extracted OTA, CI run of commit a6acf11
    :header-rows: 1
 
    * - Figure
@@ -58,23 +58,23 @@ Performance
      - Bench
    * - Response at 25 kHz, relative to DC (dB)
      - -3.016
-     - -3.011
+     - -3.012
      - -3.022
      - response
    * - Response at 100 kHz, relative to DC (dB)
-     - -24.639
-     - -24.635
+     - -24.640
+     - -24.636
      - -24.643
      - response
    * - DC gain at 0.3 Vpp
-     - 0.99828
-     - 0.99845
-     - 0.99752
+     - 0.99829
+     - 0.99856
+     - 0.99754
      - response
    * - DC gain error, +-0.3 V steps (%)
      - -0.142
-     - -0.122
-     - -0.230
+     - -0.124
+     - -0.232
      - dcgain
    * - Wake time (us)
      - 6.998
@@ -98,8 +98,8 @@ Performance
      - wake
    * - Output common mode minus vocm (mV)
      - -1.71
-     - -5.86
-     - +2.56
+     - -5.87
+     - +2.57
      - wake
    * - vcmi (V)
      - 0.349
@@ -112,14 +112,14 @@ Performance
      - -169.5
      - wake
    * - Test step at atest (mV)
-     - 150.09
-     - 150.23
-     - 149.95
+     - 149.99
+     - 150.18
+     - 149.93
      - teststep
    * - Test step error (%)
-     - +0.061
-     - +0.151
-     - -0.035
+     - -0.006
+     - +0.120
+     - -0.047
      - teststep
    * - Differential phase margin, worst OTA and phase (deg)
      - 80.5
@@ -158,7 +158,7 @@ Performance
      - switch
 
 Over 20 mismatch samples of MOS and CMIM at tt, the DC gain error runs from -0.245% to
--0.065%, with a sigma of 0.050% (dc_gain_sigma, at most 0.15%). In test mode, outp also
+-0.061%, with a sigma of 0.051% (dc_gain_sigma, at most 0.15%). In test mode, outp also
 carries the atest transmission gate and 10 pF, and the stability bench runs OTA2 again in that
 configuration in both phases. At the fast corner and 1.14 V (the row powerdown_fast_low_supply, a
 crossing that once failed) the power-down current is 0.413 uA.
@@ -169,7 +169,7 @@ current.
 
 The whole-filter benches extrapolate their levels instead of waiting for them (see "Shortened
 benches against long waits" below). In this run the benches of signoff/lewsc.toml took
-5596 s of ngspice analysis time in 40 runs, the longest 463 s (teststep at
+5952 s of ngspice analysis time in 40 runs, the longest 548 s (teststep at
 fast).
 
 Own benches
@@ -255,7 +255,7 @@ Each device's share of the OTA's input-referred noise power at 10 kHz, from `.no
 OTA with its bias network in the otanoise bench. Devices of a pair are summed. The CMFB switches, the
 bias network and the reference mirror together hold less than 0.001%.
 
-.. list-table:: Extracted OTA, CI run of commit cb01583
+.. list-table:: Extracted OTA, CI run of commit a6acf11
    :header-rows: 1
 
    * - Device
@@ -319,7 +319,7 @@ side by side in one guard ring. The six CMFB capacitors are one row of equal 10 
 blocks. A substrate ring on vss surrounds the cell, and every N+ area outside a well lies within
 13.95 um of a substrate tie (LU.b allows 20 um), as layout/rules.py measures on the GDS.
 
-signoff/lewsc_ota.toml signs the drawn cell off alone. In the CI run of commit cb01583 it passed
+signoff/lewsc_ota.toml signs the drawn cell off alone. In the CI run of commit a6acf11 it passed
 DRC with no error, LVS with 43 devices and 19 ports matched, and the noise row on the extracted
 netlist at the three corners (pair share 84.43% at tt, 86.43% at slow, 81.46% at fast). A planted
 layout fault, one unit of the pair's upper row wired to the other device, is caught by LVS.
@@ -335,7 +335,7 @@ extraction's wiring exceeds the estimates that the schematic carried before the 
 on each fold node (10 fF estimated), 119 fF on the tail (20 fF), 32 to 35 fF on the outputs (15 fF)
 and 24 fF on cms (10 fF), mostly coupling to the tail, vbn and the inputs.
 
-The extraction against the schematic at tt, from the CI run of commit cb01583 and one run of the
+The extraction against the schematic at tt, from the CI run of commit a6acf11 and one run of the
 same benches with ``--schematic`` on the sources of commit f2558be (with the lewsc_test latch reset
 in both). The schematic carries no wiring since the layout exists. The schematic dcgain run stopped
 at 39 us with 'timestep too small' at a clock edge, so it has no figure.
@@ -350,10 +350,10 @@ at 39 us with 'timestep too small' at a clock edge, so it has no figure.
      - -3.0161
      - -3.0147
    * - Response at 100 kHz (dB)
-     - -24.639
+     - -24.640
      - -24.636
    * - DC gain at 0.3 Vpp
-     - 0.99828
+     - 0.99829
      - 0.99828
    * - Wake time (us)
      - 6.998
@@ -377,7 +377,7 @@ at 39 us with 'timestep too small' at a clock edge, so it has no figure.
      - 84.43
      - 84.43
    * - Analysis time, response (s)
-     - 200
+     - 202
      - 217
 
 The wiring takes about 2 degrees of differential phase margin. Both response runs shared the machine
@@ -389,12 +389,11 @@ Corners beyond the three
 
 ``make crossings`` runs each block's shortest bench once at the crossings of the ranges that the
 three corners leave out (benches/crossings.toml, outside CI), with the extracted OTA. The figures
-below are from that run with the circuit and benches of commit f2558be. The first run of these
-corners found two failures in power-down, both from the test block's polarity latch, which nothing
-wrote in power-down: 60 uA at ff, 1.14 V, 100 C, and an operating point that did not converge at ss,
-1.14 V, -20 C with bcs passives. The latch now resets outside the test mode (design notes), and the
-first of the two is kept in CI as the row powerdown_fast_low_supply (wake at the fast corner at 1.14
-V).
+below are from that run on the sources of commit f2558be. The first run of these corners found two
+failures in power-down, both from the test block's polarity latch, which nothing wrote in power-
+down: 60 uA at ff, 1.14 V, 100 C, and an operating point that did not converge at ss, 1.14 V, -20 C
+with bcs passives. The latch now resets outside the test mode (design notes), and the first of the
+two is kept in CI as the row powerdown_fast_low_supply (wake at the fast corner at 1.14 V).
 
 .. list-table:: Crossings (make crossings; ss and ff rows at 1.14 V unless noted)
    :header-rows: 1
@@ -521,7 +520,7 @@ Mismatch
 --------
 
 ``make mismatch`` runs wake, clkgen and otanoise over 20 fixed-seed samples of MOS and CMIM mismatch
-at tt, with the extracted OTA, with the circuit and benches of commit f2558be (benches/spread.py prints the
+at tt, with the extracted OTA, on the sources of commit f2558be (benches/spread.py prints the
 table). The offset is the OTA's input-referred offset at its operating point in the otanoise bench.
 
 .. list-table:: Mismatch at tt, 20 samples (make mismatch)

@@ -28,7 +28,7 @@ n[7:0], rst_n, test_en, en -> lewsc_sequencer (SystemVerilog on dvdd) -> polarit
 
 ## Results
 
-All figures below come from one CI run of `.ci/run` on a clean clone of commit cb01583 with an empty
+All figures below come from one CI run of `.ci/run` on a clean clone of commit a6acf11 with an empty
 HOME, on 2026-12-24 (`signoff run signoff/lewsc_ota.toml`, SIGNOFF PASS, and `signoff run
 signoff/lewsc.toml`, SIGNOFF OPEN). The whole-filter rows simulate lewsc_ota as extracted from its
 layout, with its wiring capacitance, and the other cells from their schematic netlists with junction
@@ -37,21 +37,21 @@ or the corner that the row names.
 
 | Row | Limit | Worst | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| function_typical | -3.0 +- 0.5 dB at 25 kHz | -3.016 dB | tt | extracted OTA | met | CI, cb01583 |
-| response_25k | -3.0 +- 0.5 dB at 25 kHz | -3.022 dB | fast | extracted OTA | met | CI, cb01583 |
-| stopband_100k | at most -21 dB | -24.635 dB | slow | extracted OTA | met | CI, cb01583 |
-| dc_gain | within 0.5% of unity | -0.230% | fast | extracted OTA | met | CI, cb01583 |
-| dc_gain_sigma | at most 0.15% | 0.050% | tt, 20 samples | extracted OTA | met | CI, cb01583 |
-| wake_time | at most 20 us | 6.998 us | every corner | extracted OTA | met | CI, cb01583 |
-| active_power | at most 280 uW | 100.3 uW | tt | extracted OTA | met | CI, cb01583 |
-| powerdown_current | at most 2 uA | 0.451 uA | fast | extracted OTA | met for the analog part and the sequencer's output buffer; the sequencer's gates are not counted yet (signoff/pending) | CI, cb01583 |
-| powerdown_fast_low_supply (own row) | at most 2 uA | 0.413 uA | fast at 1.14 V | extracted OTA | met | CI, cb01583 |
-| test_step | within 2% | +0.151% | slow | extracted OTA | met | CI, cb01583 |
-| stability_differential | at least 60 deg | 80.2 deg | slow | extracted OTA | met | CI, cb01583 |
-| stability_common_mode | at least 45 deg | 91.7 deg | fast | extracted OTA | met | CI, cb01583 |
-| noise_share | at least 60% | 81.5% | fast | extracted OTA | met | CI, cb01583 |
-| noise_share_drawn (lewsc_ota) | at least 60% | 81.5% | fast | extracted OTA | met | CI, cb01583 |
-| switch_resistance (stretch) | at most 20 kOhm | 9.10 kOhm | slow | schematic (lewsc_tgate alone) | met | CI, cb01583 |
+| function_typical | -3.0 +- 0.5 dB at 25 kHz | -3.016 dB | tt | extracted OTA | met | CI, a6acf11 |
+| response_25k | -3.0 +- 0.5 dB at 25 kHz | -3.022 dB | fast | extracted OTA | met | CI, a6acf11 |
+| stopband_100k | at most -21 dB | -24.636 dB | slow | extracted OTA | met | CI, a6acf11 |
+| dc_gain | within 0.5% of unity | -0.232% | fast | extracted OTA | met | CI, a6acf11 |
+| dc_gain_sigma | at most 0.15% | 0.051% | tt, 20 samples | extracted OTA | met | CI, a6acf11 |
+| wake_time | at most 20 us | 6.998 us | every corner | extracted OTA | met | CI, a6acf11 |
+| active_power | at most 280 uW | 100.3 uW | tt | extracted OTA | met | CI, a6acf11 |
+| powerdown_current | at most 2 uA | 0.451 uA | fast | extracted OTA | met for the analog part and the sequencer's output buffer; the sequencer's gates are not counted yet (signoff/pending) | CI, a6acf11 |
+| powerdown_fast_low_supply (own row) | at most 2 uA | 0.413 uA | fast at 1.14 V | extracted OTA | met | CI, a6acf11 |
+| test_step | within 2% | +0.120% | slow | extracted OTA | met | CI, a6acf11 |
+| stability_differential | at least 60 deg | 80.2 deg | slow | extracted OTA | met | CI, a6acf11 |
+| stability_common_mode | at least 45 deg | 91.7 deg | fast | extracted OTA | met | CI, a6acf11 |
+| noise_share | at least 60% | 81.5% | fast | extracted OTA | met | CI, a6acf11 |
+| noise_share_drawn (lewsc_ota) | at least 60% | 81.5% | fast | extracted OTA | met | CI, a6acf11 |
+| switch_resistance (stretch) | at most 20 kOhm | 9.10 kOhm | slow | schematic (lewsc_tgate alone) | met | CI, a6acf11 |
 | output_noise | at most 200 uV rms | none | | model | not built (signoff/pending) | none |
 | model_agreement | within 0.2 dB | none | | model | not built (signoff/pending) | none |
 | thd (stretch) | at most -60 dBc | none | | model | not built; a stretch row, printed by signoff as not measured | none |
@@ -65,15 +65,18 @@ lewsc_ota also passes DRC (no error), LVS (43 devices and 19 ports) and its layo
 run, and layout/rules.py measures 13.950 um as the largest distance of an N+ area outside a well from a
 substrate tie (LU.b, at most 20 um) and no wide-line spacing below its rule.
 
-The CI run took 1017 s of wall time on 8 cores. Summed from its run folders by benches/cputime.py,
-its 43 ngspice runs took 5597.3 s of analysis time, against a budget of 7,000 s, and the longest
-run took 463.4 s (teststep at fast), against 600 s. The same CPU summary ends every CI run. The
+The CI run took 1113 s of wall time on 8 cores. Summed from its run folders by benches/cputime.py,
+its 43 ngspice runs took 5955.0 s of analysis time, against a budget of 7,000 s, and the longest
+run took 548.3 s (teststep at fast), against 600 s. The same CPU summary ends every CI run. The
 analysis time of one deck varies between CI runs on this machine by up to about 35%. A dcgain run
 with 40 us levels took about 145 s in the CI run of commit e1ab698 and 190 to 210 s in that of commit
 f144090, which summed 7,151 s with a longest run of 591 s. The levels were then cut to 36 us
-(dcgain) and 14 us (response), compared against 130 us waits in the datasheet.
-signoff starts the runs in the order of the limit rows, so the three teststep runs, the longest,
-started 485 s into the spec check, after the 23 dcgain runs. On 2 cores the simulation alone would
+(dcgain) and 14 us (response), compared against 130 us waits in the datasheet. The clean-clone CI
+run of commit 2ffd38c failed, because dcgain sample 7 stopped with 'timestep too small' at a clock
+edge. Magic had written the extracted capacitors in another order, which changes the solver's steps.
+The extraction step now sorts them, so every build writes the same netlist.
+signoff starts the runs in the order of the limit rows, so the three teststep runs, the longest, started
+485 s into the spec check of the run of commit cb01583, after the 23 dcgain runs. On 2 cores the simulation alone would
 take about 47 minutes. The figures of each corner, the OTA's noise shares, the layout, the crossings,
 the mismatch runs and the main curves are in doc/datasheet.rst.
 
