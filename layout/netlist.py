@@ -19,7 +19,7 @@ def nodes(words):
 
 
 def tidy(lines):
-    kept = []
+    kept, capacitors, first = [], [], None
     for line in lines:
         words = line.split()
         if not words:
@@ -30,19 +30,20 @@ def tidy(lines):
         if words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS and len(set(words[1:5])) == 1:
             continue
 
-        # coupling that Magic prints as 0
-        if words[0][0] in "Cc" and float(words[3].rstrip("f")) == 0:
+        if words[0][0] in "Cc":
+            # coupling that Magic prints as 0
+            if float(words[3].rstrip("f")) == 0:
+                continue
+            first = len(kept) if first is None else first
+            capacitors.append(words)
             continue
         kept.append(line)
 
     # Magic numbers the capacitors in another order on every run, and the order moves the solver's
     # steps. Sorted by their nets and renumbered, the netlist is the same from every build.
-    capacitors = sorted((line for line in kept if line.split() and line.split()[0][0] in "Cc"),
-                        key=lambda line: (sorted(line.split()[1:3]), line.split()[3]))
-    first = next((number for number, line in enumerate(kept) if line in capacitors), len(kept))
-    others = [line for line in kept if line not in capacitors]
-    renumbered = [" ".join([f"C{number}", *line.split()[1:]]) for number, line in enumerate(capacitors)]
-    kept = others[:first] + renumbered + others[first:]
+    capacitors.sort(key=lambda words: (sorted(words[1:3]), words[3]))
+    first = len(kept) if first is None else first
+    kept[first:first] = [" ".join([f"C{number}", *words[1:]]) for number, words in enumerate(capacitors)]
 
     # Nets that only capacitors touch, the rppd bodies among them, get 1e15 ohm to ground:
     # otherwise the operating point has no DC path to them.
