@@ -175,8 +175,8 @@ Test step too short to fit
    With N = 25, two runs of the same circuit at tt, whose extracted capacitors Magic had written in
    another order, gave step errors of -0.001% and -0.191%, although their sampled records agreed
    within microvolts. Each fit took 19 samples of a ring still tens of millivolts from its level, so
-   the fit magnified the solver's microvolts into a third of a millivolt. With N = 40 the same pair
-   of runs gave +0.016% and +0.040%, against +0.006% from 130-cycle half-periods, for about 160 s
+   the fit magnified the solver's microvolts into a third of a millivolt. With N = 40 two such
+   runs gave +0.016% and +0.040%, against +0.006% from 130-cycle half-periods, for about 160 s
    more analysis time a run.
 
 wake_us one clock period short
