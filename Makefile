@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CONFIG := signoff/lewsc.toml
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists rtl response test signoff check sweeps rules crossings mismatch compare
+.PHONY: all netlists rtl response test signoff check sweeps rules crossings mismatch compare modechange
 
 # main job: the response bench at the typical corner
 all: response
@@ -17,13 +17,16 @@ netlists: $(NETLISTS)
 
 # xschem exits 1 without a netlist where HOME has no .xschem, and can cut a
 # netlist short when many start at once unless undo stays in memory. Each netlist carries
-# its children (lewsc_tgate in most), so it depends on every schematic.
+# its children (lewsc_tgate in most), so it depends on every schematic. xschem writes no
+# parameters on a top-level .subckt line, so every copy of lewsc_tgate gets its fingers
+# default here.
 build/xschem/%.spice: $(SCHEMATICS) $(SYMBOLS)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch > $(CURDIR)/build/xschem/$*.log 2>&1
 	@! grep -i -E "not found|error|unable" build/xschem/$*.log
+	sed -i 's/^\.subckt lewsc_tgate a b ck ckb vdd vss$$/& fingers=1/' $@
 	@grep -q "^\.ends" $@
 
 # Icarus image of the test sequencer, which d_cosim loads in the benches
@@ -40,10 +43,9 @@ test:
 	python3 -m unittest discover -s tests
 
 # Both configurations, then the analysis CPU time of every simulation that they ran. The wake
-# bench includes the routed sequencer, so the flow runs first. With eight runs side by side one
-# run's CPU time grew by about 30% (teststep at fast: 473 s beside two others, 618 s beside seven),
-# so signoff gets four cores at most.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# bench includes the routed sequencer, so the flow runs first. signoff takes every core, with the
+# rows in the lock's order, longest bench first.
+SIGNOFF_JOBS ?= $(shell nproc)
 signoff: netlists rtl layout flow
 	signoff run signoff/lewsc_ota.toml -j $(SIGNOFF_JOBS)
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
@@ -70,6 +72,11 @@ sweeps: netlists rtl
 	signoff sim $(CONFIG) tgate_length --corner slow
 	for corner in tt slow fast; do signoff sim $(CONFIG) clkgen --corner $$corner || exit 1; done
 	signoff sim $(CONFIG) seqdemo --corner tt
+
+# A 10 kHz tone through a change of fsel from 1 to 0, and the same tone at fsel = 0, at tt
+modechange: netlists rtl layout
+	signoff sim $(CONFIG) modechange --corner tt --out build/modechange/change
+	signoff sim $(CONFIG) modechange --corner tt --at t_change=100n --out build/modechange/reference
 
 # Crossings of the ranges beyond the three corners, each block's shortest bench once. A missed
 # row is printed and the next corner still runs; the target fails at the end.

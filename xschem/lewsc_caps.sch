@@ -91,3 +91,52 @@ C {iopin.sym} -180 180 0 0 {name=pk6topn lab=k6_top_n}
 C {iopin.sym} -180 200 0 0 {name=pk6botn lab=k6_bot_n}
 C {iopin.sym} -180 220 0 0 {name=pcutopn lab=cu_top_n}
 C {iopin.sym} -180 240 0 0 {name=pcubotn lab=cu_bot_n}
+T {Charger banks, in parallel with K1, K4, K5 and K6 when fsel is set. CA and CB are shared by both settings.} -200 820 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ck1bank_p[10:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=lk1banktopp lab=k1bank_top_p}
+C {lab_pin.sym} 0 930 0 0 {name=lk1bankbotp lab=k1bank_bot_p}
+T {11 units: K1 bank: K1 = 15/36 at fsel = 1} 30 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1020 0 0 {name=Ck4bank_p[10:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 990 0 0 {name=lk4banktopp lab=k4bank_top_p}
+C {lab_pin.sym} 0 1050 0 0 {name=lk4bankbotp lab=k4bank_bot_p}
+T {11 units: K4 bank: K4 = 15/36 at fsel = 1} 30 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1140 0 0 {name=Ck5bank_p[32:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1110 0 0 {name=lk5banktopp lab=k5bank_top_p}
+C {lab_pin.sym} 0 1170 0 0 {name=lk5bankbotp lab=k5bank_bot_p}
+T {33 units: K5 bank: K5 = 39/27 at fsel = 1} 30 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1260 0 0 {name=Ck6bank_p[32:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1230 0 0 {name=lk6banktopp lab=k6bank_top_p}
+C {lab_pin.sym} 0 1290 0 0 {name=lk6bankbotp lab=k6bank_bot_p}
+T {33 units: K6 bank: K6 = 39/27 at fsel = 1} 30 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 900 0 0 {name=Ck1bank_n[10:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 870 0 0 {name=lk1banktopn lab=k1bank_top_n}
+C {lab_pin.sym} 500 930 0 0 {name=lk1bankbotn lab=k1bank_bot_n}
+T {11 units: K1 bank: K1 = 15/36 at fsel = 1} 530 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1020 0 0 {name=Ck4bank_n[10:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 990 0 0 {name=lk4banktopn lab=k4bank_top_n}
+C {lab_pin.sym} 500 1050 0 0 {name=lk4bankbotn lab=k4bank_bot_n}
+T {11 units: K4 bank: K4 = 15/36 at fsel = 1} 530 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1140 0 0 {name=Ck5bank_n[32:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1110 0 0 {name=lk5banktopn lab=k5bank_top_n}
+C {lab_pin.sym} 500 1170 0 0 {name=lk5bankbotn lab=k5bank_bot_n}
+T {33 units: K5 bank: K5 = 39/27 at fsel = 1} 530 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1260 0 0 {name=Ck6bank_n[32:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1230 0 0 {name=lk6banktopn lab=k6bank_top_n}
+C {lab_pin.sym} 500 1290 0 0 {name=lk6bankbotn lab=k6bank_bot_n}
+T {33 units: K6 bank: K6 = 39/27 at fsel = 1} 530 1250 0 0 0.2 0.2 {}
+C {iopin.sym} -180 260 0 0 {name=pk1banktopp lab=k1bank_top_p}
+C {iopin.sym} -180 280 0 0 {name=pk1bankbotp lab=k1bank_bot_p}
+C {iopin.sym} -180 300 0 0 {name=pk4banktopp lab=k4bank_top_p}
+C {iopin.sym} -180 320 0 0 {name=pk4bankbotp lab=k4bank_bot_p}
+C {iopin.sym} -180 340 0 0 {name=pk5banktopp lab=k5bank_top_p}
+C {iopin.sym} -180 360 0 0 {name=pk5bankbotp lab=k5bank_bot_p}
+C {iopin.sym} -180 380 0 0 {name=pk6banktopp lab=k6bank_top_p}
+C {iopin.sym} -180 400 0 0 {name=pk6bankbotp lab=k6bank_bot_p}
+C {iopin.sym} -180 420 0 0 {name=pk1banktopn lab=k1bank_top_n}
+C {iopin.sym} -180 440 0 0 {name=pk1bankbotn lab=k1bank_bot_n}
+C {iopin.sym} -180 460 0 0 {name=pk4banktopn lab=k4bank_top_n}
+C {iopin.sym} -180 480 0 0 {name=pk4bankbotn lab=k4bank_bot_n}
+C {iopin.sym} -180 500 0 0 {name=pk5banktopn lab=k5bank_top_n}
+C {iopin.sym} -180 520 0 0 {name=pk5bankbotn lab=k5bank_bot_n}
+C {iopin.sym} -180 540 0 0 {name=pk6banktopn lab=k6bank_top_n}
+C {iopin.sym} -180 560 0 0 {name=pk6bankbotn lab=k6bank_bot_n}

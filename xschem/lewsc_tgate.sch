@@ -6,14 +6,15 @@ S {}
 E {}
 T {Transmission gate for every switch of the filter} -200 -260 0 0 0.4 0.4 {}
 T {L = 0.5 um sits at the knee of the threshold against length at ss, 1.14 V, -20 C:
-Vthn 0.35 V against 0.54 V at minimum length. Wp = 3 Wn balances the halves at mid-rail.} -200 -220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+Vthn 0.35 V against 0.54 V at minimum length. Wp = 3 Wn balances the halves at mid-rail.
+fingers = N is N gates in parallel (a bank plate), drawn as N abutted copies.} -200 -220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=\{fingers*1u\} ng=\{fingers\} m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: Ron 9 kohm at mid-rail, ss cold} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M2 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=\{fingers*0.34p\} ad=\{fingers*0.34p\} ps=\{fingers*2.68u\} pd=\{fingers*2.68u\}}
+T {1u a finger: Ron 9 kohm at mid-rail, ss cold} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M2 l=0.5u w=\{fingers*3u\} ng=\{fingers\} m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=\{fingers*1.02p\} ad=\{fingers*1.02p\} ps=\{fingers*6.68u\} pd=\{fingers*6.68u\}}
 T {3u: mobility ratio} 40 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=ck}
