@@ -25,7 +25,7 @@ vph2b phi2b 0 {vdd}
 vvocm vocm0 0 0.6
 rvocm vocm0 vocm 1k
 
-xbias vdd_bias 0 iref en pre preb vbp vbpc vbnc vbn vcmi lewsc_bias
+xbias vdd_bias 0 iref en pre preb vbp vbpc vbnc vbn vcmi 0 vdd_bias lewsc_bias
 xdut vdd_ota 0 inp inn outp outn vocm vbp vbpc vbnc vbn cm cm phi1 phi1b phi2 phi2b pre preb lewsc_ota
 
 * input on inp against vcmi; inn is held at vcmi for AC and servoed at DC through a huge inductor,

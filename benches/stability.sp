@@ -1,4 +1,4 @@
-* lewsc OTA loop stability in the biquad configuration, both clock phases
+* lewsc OTA loop stability in the biquad configuration, both clock phases, both fs settings
 .include ../build/xschem/lewsc_tgate.spice
 .include ../build/xschem/lewsc_ota.spice
 .include ../build/xschem/lewsc_bias.spice
@@ -23,6 +23,8 @@ vph2 ph2 0 0
 vph2b ph2b 0 {vdd}
 vtie tie 0 {vdd}
 vtieb tieb 0 0
+vfs fs 0 0
+vfsb fsb 0 {vdd}
 
 * references through the source impedance of the pins
 vvocm vocm0 0 0.6
@@ -32,7 +34,7 @@ rsigp sigp0 sigp 1k
 vsign sign0 0 0.6
 rsign sign0 sign 1k
 
-xbias vdd 0 iref en pre preb vbp vbpc vbnc vbn vcmi lewsc_bias
+xbias vdd 0 iref en pre preb vbp vbpc vbnc vbn vcmi fs fsb lewsc_bias
 
 * amplifiers; outputs reach the network through the loop probes
 xota1 vdd 0 i1p i1n o1pa o1na vocm vbp vbpc vbnc vbn cms1 cmg1 ph1 ph1b ph2 ph2b pre preb lewsc_ota
@@ -56,7 +58,8 @@ ic2 0 cmg2 dc 0 ac 0
 
 * capacitor array: top plates on the virtual-ground side
 xcaps ca1p o1p k1tp k1bp k4tp k4bp ca2p o2p k5tp k5bp k6tp k6bp cutp cubp
-+ ca1n o1n k1tn k1bn k4tn k4bn ca2n o2n k5tn k5bn k6tn k6bn cutn cubn lewsc_caps
++ ca1n o1n k1tn k1bn k4tn k4bn ca2n o2n k5tn k5bn k6tn k6bn cutn cubn
++ r14p l1p r14p l4p r56p l5p r56p l6p r14n l1n r14n l4n r56n l5n r56n l6n lewsc_caps
 vca1p ca1p i1n 0
 vca1n ca1n i1p 0
 vca2p ca2p i2n 0
@@ -104,6 +107,47 @@ xs36 k6tn vcmi ph2 ph2b vdd 0 lewsc_tgate
 xs37 k6bn o2n ph1 ph1b vdd 0 lewsc_tgate
 xs38 k6bn vocm ph2 ph2b vdd 0 lewsc_tgate
 
+* Charger banks, with gates of as many fingers as in the biquad. With fs low the left plates of every
+* bank sit on vocm and the right plates on vcmi; with fs high they switch as the branches beside them.
+bk1 k1 0 v = v(ph1)*v(fs)/{vdd}
+bk1b k1b 0 v = {vdd} - v(k1)
+bk2 k2 0 v = v(ph2)*v(fs)/{vdd}
+bk2b k2b 0 v = {vdd} - v(k2)
+bkl kl 0 v = {vdd} - v(k1)
+bklb klb 0 v = v(k1)
+bkp kp 0 v = v(fsb)
+bkpb kpb 0 v = v(fs)
+
+xbl1ap l1p sigp k1 k1b vdd 0 lewsc_tgate fingers=2
+xbl1bp l1p vocm kl klb vdd 0 lewsc_tgate fingers=2
+xbl4ap l4p o2p k1 k1b vdd 0 lewsc_tgate fingers=2
+xbl4bp l4p vocm kl klb vdd 0 lewsc_tgate fingers=2
+xbr1ap r14p vcmi k1 k1b vdd 0 lewsc_tgate fingers=3
+xbr1bp r14p i1n k2 k2b vdd 0 lewsc_tgate fingers=3
+xbr1cp r14p vcmi kp kpb vdd 0 lewsc_tgate
+xbl5ap l5p o1p k1 k1b vdd 0 lewsc_tgate fingers=4
+xbl5bp l5p vocm kl klb vdd 0 lewsc_tgate fingers=4
+xbl6ap l6p o2p k1 k1b vdd 0 lewsc_tgate fingers=4
+xbl6bp l6p vocm kl klb vdd 0 lewsc_tgate fingers=4
+xbr2ap r56p i2n k1 k1b vdd 0 lewsc_tgate fingers=8
+xbr2bp r56p vcmi k2 k2b vdd 0 lewsc_tgate fingers=8
+xbr2cp r56p vcmi kp kpb vdd 0 lewsc_tgate
+
+xbl1an l1n sign k1 k1b vdd 0 lewsc_tgate fingers=2
+xbl1bn l1n vocm kl klb vdd 0 lewsc_tgate fingers=2
+xbl4an l4n o2n k1 k1b vdd 0 lewsc_tgate fingers=2
+xbl4bn l4n vocm kl klb vdd 0 lewsc_tgate fingers=2
+xbr1an r14n vcmi k1 k1b vdd 0 lewsc_tgate fingers=3
+xbr1bn r14n i1p k2 k2b vdd 0 lewsc_tgate fingers=3
+xbr1cn r14n vcmi kp kpb vdd 0 lewsc_tgate
+xbl5an l5n o1n k1 k1b vdd 0 lewsc_tgate fingers=4
+xbl5bn l5n vocm kl klb vdd 0 lewsc_tgate fingers=4
+xbl6an l6n o2n k1 k1b vdd 0 lewsc_tgate fingers=4
+xbl6bn l6n vocm kl klb vdd 0 lewsc_tgate fingers=4
+xbr2an r56n i2p k1 k1b vdd 0 lewsc_tgate fingers=8
+xbr2bn r56n vcmi k2 k2b vdd 0 lewsc_tgate fingers=8
+xbr2cn r56n vcmi kp kpb vdd 0 lewsc_tgate
+
 * ADC input load, and the atest gate with the tester's 10 pF on outp, closed in test mode
 cadcp o2p 0 2p
 cadcn o2n 0 2p
@@ -135,18 +179,33 @@ set dmmin = 1000
 set cmmin = 1000
 set dmtest = 1000
 set cmtest = 1000
+set dmfs = 1000
+set cmfs = 1000
 
-* Normal mode for both amplifiers, then test mode, where outp also drives the closed atest gate
-* and 10 pF, for OTA2 alone.
-foreach testmode 0 1
-if $testmode = 1
+* Pass 0: normal mode for both amplifiers. Pass 1: test mode, where outp also drives the closed
+* atest gate and 10 pF, for OTA2 alone. Pass 2: fs high in normal mode. The fs-high loops start their sweep at
+* 10 kHz, where every loop gain is still far above unity, to save run time.
+foreach pass 0 1 2
+if $pass = 1
   alter vten dc = $supply
   alter vtenb dc = 0
   set amps = 2
   set mode = test
-else
+  set start = 1e3
+end
+if $pass = 0
   set amps = ( 1 2 )
   set mode = normal
+  set start = 1e3
+end
+if $pass = 2
+  alter vten dc = 0
+  alter vtenb dc = $supply
+  alter vfs dc = $supply
+  alter vfsb dc = 0
+  set amps = ( 1 2 )
+  set mode = fs-high
+  set start = 1e4
 end
 
 * phase 1: phi1 high, OTA2 integrates; phase 2: phi2 high, OTA1 integrates
@@ -168,7 +227,7 @@ foreach phase 1 2
     alter vd{$amp}p acmag = 1
     alter vd{$amp}n acmag = 1
     alter vd{$amp}n acphase = 180
-    ac dec 20 1e3 1e9
+    ac dec 20 $start 1e9
     set first = $curplot
     let v1 = (v(o{$amp}p) - v(o{$amp}n))/2
     let i1 = (i(vd{$amp}p) - i(vd{$amp}n))/2
@@ -177,7 +236,7 @@ foreach phase 1 2
     alter id{$amp}p acmag = 1
     alter id{$amp}n acmag = 1
     alter id{$amp}n acphase = 180
-    ac dec 20 1e3 1e9
+    ac dec 20 $start 1e9
     let v2 = (v(o{$amp}p) - v(o{$amp}n))/2
     let i2 = (i(vd{$amp}p) - i(vd{$amp}n))/2
     alter id{$amp}p acmag = 0
@@ -188,10 +247,16 @@ foreach phase 1 2
     meas ac fu when tdb = 0 fall = 1
     meas ac pm find tph at = fu
     echo "$mode mode, phase $phase ota $amp differential: unity gain $&fu Hz, margin $&pm deg"
-    if pm < $dmmin
-      set dmmin = $&pm
+    if $pass = 2
+      if pm < $dmfs
+        set dmfs = $&pm
+      end
+    else
+      if pm < $dmmin
+        set dmmin = $&pm
+      end
     end
-    if $testmode = 1
+    if $pass = 1
       if pm < $dmtest
         set dmtest = $&pm
       end
@@ -199,13 +264,13 @@ foreach phase 1 2
 
     * common-mode loop, broken between cms and cmg
     alter vc{$amp} acmag = 1
-    ac dec 20 1e3 1e9
+    ac dec 20 $start 1e9
     set first = $curplot
     let v1 = v(cmg{$amp})
     let i1 = i(vc{$amp})
     alter vc{$amp} acmag = 0
     alter ic{$amp} acmag = 1
-    ac dec 20 1e3 1e9
+    ac dec 20 $start 1e9
     let v2 = v(cmg{$amp})
     let i2 = i(vc{$amp})
     alter ic{$amp} acmag = 0
@@ -215,10 +280,16 @@ foreach phase 1 2
     meas ac fu when tdb = 0 fall = 1
     meas ac pm find tph at = fu
     echo "$mode mode, phase $phase ota $amp common mode: unity gain $&fu Hz, margin $&pm deg"
-    if pm < $cmmin
-      set cmmin = $&pm
+    if $pass = 2
+      if pm < $cmfs
+        set cmfs = $&pm
+      end
+    else
+      if pm < $cmmin
+        set cmmin = $&pm
+      end
     end
-    if $testmode = 1
+    if $pass = 1
       if pm < $cmtest
         set cmtest = $&pm
       end
@@ -231,6 +302,8 @@ echo "pm_dm_deg = $dmmin"
 echo "pm_cm_deg = $cmmin"
 echo "pm_dm_test_deg = $dmtest"
 echo "pm_cm_test_deg = $cmtest"
+echo "pm_dm_fsel_deg = $dmfs"
+echo "pm_cm_fsel_deg = $cmfs"
 
 * analysis CPU time, which the CI summary adds up
 rusage time

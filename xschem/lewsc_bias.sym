@@ -7,7 +7,7 @@ template="name=X1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 160 {}
+B 4 -60 -20 60 200 {}
 L 4 60 0 80 0 {}
 T {vdd} 55 -6 0 1 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vdd dir=inout}
@@ -41,5 +41,11 @@ B 5 77.5 117.5 82.5 122.5 {name=vbn dir=out}
 L 4 60 140 80 140 {}
 T {vcmi} 55 134 0 1 0.15 0.15 {}
 B 5 77.5 137.5 82.5 142.5 {name=vcmi dir=out}
-T {@symname} -50 165 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+T {fs} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=fs dir=in}
+L 4 -80 80 -60 80 {}
+T {fsb} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=fsb dir=in}
+T {@symname} -50 205 0 0 0.2 0.2 {}
 T {@name} -50 -40 0 0 0.2 0.2 {}
