@@ -1,6 +1,7 @@
 * lewsc bench fixture: supplies, clock, references, the iref mirror and the loads
 *
-* Expects the nodes sigp and sign (input drives), en_drive, test_drive and pol_drive from the deck.
+* Expects the nodes sigp and sign (input drives), en_drive, test_drive, pol_drive and fsel_drive from
+* the deck.
 * Every drive reaches its pin through 1 kohm; logic drives have 2 ns edges.
 
 * solver: KLU for these long transients only, since it breaks .noise. Without the 1 Tohm shunts, the
@@ -34,8 +35,9 @@ rinn sign inn 1k
 ren en_drive en 1k
 rtest test_drive test_en 1k
 rpol pol_drive polarity 1k
+rfsel fsel_drive fsel 1k
 
-xdut vdd 0 inp inn outp outn vocm clk en iref test_en polarity vref atest lewsc
+xdut vdd 0 inp inn outp outn vocm clk en iref test_en polarity vref atest fsel lewsc
 
 * loads: ADC sampling capacitance per side, tester on atest
 cloadp outp 0 2p

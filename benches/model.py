@@ -1,4 +1,4 @@
-"""The model bench: block runs at one corner, the charge model built from them, one 25 kHz filter run."""
+"""The model bench: block runs at one corner, the charge model built from them, a filter run at each setting."""
 import glob
 import json
 from dataclasses import replace
@@ -14,6 +14,7 @@ ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import lewsc_model as model  # noqa: E402
+import post  # noqa: E402
 from measure import (MeasureError, clock_instants, print_figures, read_lines, read_times, sample,  # noqa: E402
                      table_rows, tone_phasor)
 
@@ -38,6 +39,13 @@ AGREEMENT_FREQUENCY = 25e3
 THD_AMPLITUDE = 0.3
 THD_FREQUENCY = 2.5e3
 
+# the 100 kHz corner (fsel = 1), whose poles decay by 0.64 a period
+FSEL_AGREEMENT_FREQUENCY = 100e3
+FSEL_TONE_AMPLITUDE = 0.15
+FSEL_THD_FREQUENCY = 10e3
+FSEL_NOISE_BAND = (100.0, 100e3)
+FSEL_DC_LEVEL = 0.3
+
 STABILITY = re.compile(r"^normal mode, phase ([12]) ota ([12]) differential: unity gain (\S+) Hz")
 
 
@@ -53,28 +61,38 @@ def spice_init(folder):
         file.write("\n".join(lines) + "\n")
 
 
+def template_lines(path, build):
+    """A bench file's lines after its title, with the bench's own include files (filter.inc,
+    fixture.inc) written in place. Includes of built cells (build/) and the .param vdd line go;
+    other includes are made absolute."""
+    body = []
+    for line in read_lines(path)[1:]:
+        words = line.split()
+        if words[:1] == [".include"]:
+            included = os.path.normpath(os.path.join(os.path.dirname(path), words[1]))
+            if os.path.commonpath([included, build]) == build:
+                continue
+            if os.path.dirname(included) == BENCHES:
+                body.extend(template_lines(included, build))
+                continue
+            line = f".include {included}"
+        elif re.match(r"^\.param\s+vdd\s*=", line):
+            continue
+        body.append(line)
+    return body
+
+
 def write_deck(template, folder, header, netlist):
     """The template with the corner's models and cells ahead of it.
 
     Cells come from signoff's netlist, so the template's own cell includes (build/) and its vdd go;
-    its other includes are made absolute.
+    the bench's include files are written in place, and other includes are made absolute.
     """
-    lines = read_lines(os.path.join(BENCHES, template))
-    build = os.path.join(ROOT, "build")
-    body = []
-    for line in lines[1:]:
-        words = line.split()
-        if words[:1] == [".include"]:
-            path = os.path.normpath(os.path.join(BENCHES, words[1]))
-            if os.path.commonpath([path, build]) == build:
-                continue
-            line = f".include {path}"
-        elif re.match(r"^\.param\s+vdd\s*=", line):
-            continue
-        body.append(line)
+    path = os.path.join(BENCHES, template)
+    body = template_lines(path, os.path.join(ROOT, "build"))
     deck = os.path.join(folder, template)
     with open(deck, "w") as file:
-        file.write("\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n")
+        file.write("\n".join([read_lines(path)[0], f".include {header}", f".include {netlist}", *body]) + "\n")
     return deck
 
 
@@ -134,7 +152,8 @@ def noise_fit(frequency, density):
 
 
 def unity_gains(lines):
-    """Unity-gain frequency of each amplifier's differential loop in each phase, normal mode."""
+    """Unity-gain frequencies of the differential loops, normal mode: OTA1 integrating on phi2,
+    OTA2 integrating on phi1, and OTA1 holding on phi1."""
     found = {}
     for line in lines:
         match = STABILITY.match(line.strip())
@@ -143,27 +162,59 @@ def unity_gains(lines):
                 found[(int(match[1]), int(match[2]))] = float(match[3])
             except ValueError:
                 raise MeasureError(f"stability: unreadable unity gain in '{line.strip()}'")
-    # OTA1 integrates on phi2, OTA2 on phi1
-    needed = [(2, 1), (1, 2)]
+    needed = [(2, 1), (1, 2), (1, 1)]
     missing = [key for key in needed if key not in found]
     if missing:
         raise MeasureError(f"stability: no normal-mode unity gain for (phase, ota) {missing}")
     if not all(found[key] > 0 for key in needed):
         raise MeasureError("stability: a unity-gain frequency is not positive")
-    return found[(2, 1)], found[(1, 2)]
+    return tuple(found[key] for key in needed)
 
 
 def biquad_wiring(path):
-    """Estimated wiring of lewsc_biquad on the virtual grounds and right plates, per side."""
+    """Estimated wiring of lewsc_biquad on the virtual grounds, right plates and outputs, per side."""
     values = {}
     for line in read_lines(path):
         match = re.match(r"^xw\w+\s+(\S+)\s+vss\s+cparasitic\s+c=([\d.]+)f\s*$", line.strip(), re.I)
         if match:
             values[match[1]] = float(match[2]) * 1e-15
-    missing = [net for net in ("g1p", "g2p", "r1p", "r2p") if net not in values]
+    missing = [net for net in ("g1p", "g2p", "r1p", "r2p", "rf1p", "rf2p", "o1p", "outp") if net not in values]
     if missing:
         raise MeasureError(f"{path}: no wiring estimate on {', '.join(missing)}")
     return values
+
+
+def fixture_load(path):
+    """The ADC's sampling capacitance on each output, as the bench fixture puts it there."""
+    loads = {}
+    for line in read_lines(path):
+        match = re.match(r"^cload([pn])\s+out[pn]\s+0\s+([\d.]+)p\s*$", line.strip(), re.I)
+        if match:
+            loads[match[1].lower()] = float(match[2]) * 1e-12
+    if sorted(loads) != ["n", "p"] or loads["p"] != loads["n"] or not loads["p"] > 0:
+        raise MeasureError(f"{path}: no equal output loads cloadp and cloadn in pF")
+    return loads["p"]
+
+
+def current_limits(values, setting):
+    """Largest current that an output sources and sinks, the smaller of the two overdrives each.
+
+    Each overdrive must find one output sourcing and the other sinking.
+    """
+    sourcing, sinking = [], []
+    for drive in ("rising", "falling"):
+        pair = [values[f"{drive}_{side}_{setting}"] for side in ("p", "n")]
+        if not min(pair) < 0 < max(pair):
+            raise MeasureError(f"{drive} overdrive at {setting}: outputs give {pair[0]:g} and {pair[1]:g} A, "
+                               f"not one sourcing and one sinking")
+        sourcing.append(max(pair))
+        sinking.append(-min(pair))
+    return min(sourcing), min(sinking)
+
+
+BLOCK_KEYS = ["vcmi", "input_f", "unit_f", "gm_fs0", "output_f_fs0", "vcmi_fs1", "input_f_fs1", "gm_fs1",
+              "output_f_fs1"] + [f"{drive}_{side}_{setting}" for drive in ("rising", "falling")
+                                 for side in ("p", "n") for setting in ("fs0", "fs1")]
 
 
 def parameters(folder, stability, wiring, temperature):
@@ -177,7 +228,7 @@ def parameters(folder, stability, wiring, temperature):
     if not (switch["ron_ohm"] > 0).all():
         raise MeasureError("the switch record holds a resistance that is not positive")
 
-    fu1, fu2 = unity_gains(stability)
+    fu1, fu2, _ = unity_gains(stability)
     white, corner = noise_fit(noise["scale"], noise["inoise_spectrum"])
     return model.Parameters(
         unit_f=values["unit_f"],
@@ -193,6 +244,47 @@ def parameters(folder, stability, wiring, temperature):
         flicker_hz=corner,
         temperature_k=temperature + 273.15,
     )
+
+
+def fsel_parameters(base, folder, stability, wiring, load):
+    """Parameters at fsel = 1: the banks, the OTA at its raised bias, and the time constants.
+
+    Each loop's time constant at fsel = 0 comes from its unity gain, as in parameters(). At fsel = 1
+    it is scaled by load / (beta gm) of a one-pole OTA, with the banks' loads and feedback factors
+    from the model and the transconductance from the block runs.
+    """
+    values = read_times(os.path.join(folder, "model_blocks.values"), BLOCK_KEYS)
+    for name in ("input_f_fs1", "output_f_fs0", "output_f_fs1", "gm_fs0", "gm_fs1"):
+        if not values[name] > 0:
+            raise MeasureError(f"{name} = {values[name]:g} is not positive")
+    dc = read_table(os.path.join(folder, "model_ota_dc_fs1.txt"), ["vod", "vid"])
+    noise = read_table(os.path.join(folder, "model_ota_noise_fs1.txt"), ["inoise_spectrum"])
+    source, sink = current_limits(values, "fs1")
+    white, corner = noise_fit(noise["scale"], noise["inoise_spectrum"])
+    _, _, fu_hold = unity_gains(stability)
+
+    def outputs(setting):
+        own = values[f"output_f_{setting}"]
+        return own + wiring["o1p"], own + wiring["outp"] + load
+
+    reference = replace(base, output_f=outputs("fs0"), hold_tau_s=1 / (2 * np.pi * fu_hold))
+    banks = replace(
+        reference, fsel=1,
+        inverse=transfer_fit(dc["vod"], dc["vid"]),
+        vcmi=values["vcmi_fs1"],
+        virtual_f=(values["input_f_fs1"] + wiring["g1p"], values["input_f_fs1"] + wiring["g2p"]),
+        bank_plate_f=(wiring["rf1p"], wiring["rf2p"]),
+        output_f=outputs("fs1"),
+        noise_v2hz=white,
+        flicker_hz=corner,
+        source_a=(source, source),
+        sink_a=(sink, sink))
+
+    before, after = model.loop_loads(model.Biquad(reference)), model.loop_loads(model.Biquad(banks))
+    scale = {name: (after[name][1][0] / after[name][0][0]) / (before[name][1][0] / before[name][0][0])
+             * values["gm_fs0"] / values["gm_fs1"] for name in before}
+    return replace(banks, tau_s=(base.tau_s[0] * scale["integrator1"], base.tau_s[1] * scale["integrator2"]),
+                   hold_tau_s=reference.hold_tau_s * scale["hold1"])
 
 
 # Transistor tone
@@ -256,7 +348,68 @@ def figures(parameters_, transistor_gain, frequency):
     }
 
 
-def main():
+def worst_ron(parameters_):
+    return max(ohms for volts, ohms in zip(parameters_.ron_volts, parameters_.ron_ohms) if 0.3 <= volts <= 0.9)
+
+
+def fsel_figures(parameters_, transistor_gain, frequency, limits):
+    """Figures of the 100 kHz corner; limits holds the current limits measured at fsel = 0."""
+    biquad = model.Biquad(parameters_)
+    small_signal_db = model.response_db(biquad, frequency)
+    # the transistor run's tone, where the OTAs may slew
+    model_gain_db = model.tone_gain_db(model.Biquad(parameters_), FSEL_TONE_AMPLITUDE, frequency)
+    transistor_db = 20 * np.log10(transistor_gain)
+    _, f0, q = model.poles(biquad)
+
+    quiet_ota = model.Biquad(replace(parameters_, noise_v2hz=0.0))
+    total = model.integrated_noise(biquad, *FSEL_NOISE_BAND)
+    ktc = model.integrated_noise(quiet_ota, *FSEL_NOISE_BAND)
+
+    # the DC gain as the transistor bench takes it, at levels where the OTAs slew
+    levels = model.Biquad(parameters_)
+    gain = model.dc_gain(levels, FSEL_DC_LEVEL)
+    loads = biquad.loads
+    plates = model.plate_time_constants(biquad, worst_ron(parameters_))
+
+    return {
+        "fsel_agreement_db": abs(model_gain_db - transistor_db),
+        "fsel_model_gain_100k_db": model_gain_db,
+        "fsel_model_small_signal_100k_db": small_signal_db,
+        "fsel_filter_gain_100k_db": transistor_db,
+        "fsel_noise_uvrms": total * 1e6,
+        "fsel_noise_ktc_uvrms": ktc * 1e6,
+        "fsel_noise_ota_uvrms": np.sqrt(max(total ** 2 - ktc ** 2, 0.0)) * 1e6,
+        "fsel_thd_dbc": model.thd_dbc(model.Biquad(parameters_), THD_AMPLITUDE, FSEL_THD_FREQUENCY),
+        "fsel_model_f0_khz": f0 / 1e3,
+        "fsel_model_q": q,
+        "fsel_model_dc_gain_error_pct": 100 * (gain - 1),
+        "fsel_slew_ns": levels.slewed_s * 1e9,
+        "fsel_settle_tau1_ns": parameters_.tau_s[0] * 1e9,
+        "fsel_settle_tau2_ns": parameters_.tau_s[1] * 1e9,
+        "fsel_hold_tau1_ns": parameters_.hold_tau_s * 1e9,
+        "fsel_feedback1": loads["integrator1"][0][0],
+        "fsel_feedback2": loads["integrator2"][0][0],
+        "fsel_switch_rc_ns": max(plates.values()) * 1e9,
+        "ota_source_ua": limits[0] * 1e6,
+        "ota_sink_ua": limits[1] * 1e6,
+        "fsel_ota_source_ua": parameters_.source_a[0] * 1e6,
+        "fsel_ota_sink_ua": parameters_.sink_a[0] * 1e6,
+        "fsel_ota_gain_db": -20 * np.log10(parameters_.inverse[0]),
+        "fsel_ota_noise_nv": np.sqrt(parameters_.noise_v2hz) * 1e9,
+    }
+
+
+def write_parameters(path, parameters_):
+    with open(path, "w") as file:
+        json.dump({name: (list(value) if isinstance(value, tuple) else value)
+                   for name, value in vars(parameters_).items()}, file, indent=1)
+
+
+def main(arguments):
+    if arguments not in ([], ["fsel"]):
+        print("usage: model.py [fsel]", file=sys.stderr)
+        return 2
+    fsel = arguments == ["fsel"]
     folder = os.environ.get("SIGNOFF_DIR")
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     temperature = os.environ.get("SIGNOFF_TEMP")
@@ -264,35 +417,53 @@ def main():
         print("model.py: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set", file=sys.stderr)
         return 2
 
+    # Each setting is a bench of its own, so the phase-slip fault reruns only the 25 kHz filter run.
+    # At fsel = 1 the filter run is the fsel deck, whose figures (post.py) the bench prints too.
+    filter_deck = "fsel.sp" if fsel else "model_filter.sp"
     try:
         spice_init(folder)
         decks = [write_deck(name, folder, header, netlist)
-                 for name in ("model_filter.sp", "model_blocks.sp", "stability.sp")]
+                 for name in (filter_deck, "model_blocks.sp", "stability.sp")]
 
-        # The long filter run goes first and the block runs beside it. A failed block run must not
-        # leave it running after the bench has given up.
+        # The block runs go beside the filter run. A failed run must not leave the filter run going
+        # after the bench has given up.
         filter_run = start(decks[0], folder)
         try:
             finish(*start(decks[1], folder))
             stability = finish(*start(decks[2], folder))
+            finish(*filter_run)
         except (MeasureError, OSError):
-            filter_run[0].kill()
-            filter_run[0].wait()
+            process, _ = filter_run
+            if process.poll() is None:
+                process.kill()
+                process.wait()
             raise
-        finish(*filter_run)
 
-        parameters_ = parameters(folder, stability, biquad_wiring(os.path.join(ROOT, "spice/lewsc_biquad.spice")),
-                                 float(temperature))
-        transistor_gain, frequency = filter_gain(folder)
-        if abs(frequency - AGREEMENT_FREQUENCY) > 1e-6 * AGREEMENT_FREQUENCY:
-            raise MeasureError(f"the filter run's tone is at {frequency:g} Hz, not {AGREEMENT_FREQUENCY:g}")
-        with np.errstate(divide="raise", invalid="raise", over="raise"):
-            values = figures(parameters_, transistor_gain, frequency)
+        wiring = biquad_wiring(os.path.join(ROOT, "spice/lewsc_biquad.spice"))
+        parameters_ = parameters(folder, stability, wiring, float(temperature))
+        if fsel:
+            banks = fsel_parameters(parameters_, folder, stability, wiring,
+                                    fixture_load(os.path.join(BENCHES, "fixture.inc")))
+            limits = current_limits(read_times(os.path.join(folder, "model_blocks.values"), BLOCK_KEYS), "fs0")
+            values = post.fsel(folder)
+            tones = read_times(os.path.join(folder, "fsel.times"), ["tone_amplitude", "tone1_freq"])
+            if abs(tones["tone1_freq"] - FSEL_AGREEMENT_FREQUENCY) > 1e-6 * FSEL_AGREEMENT_FREQUENCY \
+                    or abs(tones["tone_amplitude"] - FSEL_TONE_AMPLITUDE) > 1e-6 * FSEL_TONE_AMPLITUDE:
+                raise MeasureError(f"the fsel run's first tone is {tones['tone_amplitude']:g} V at "
+                                   f"{tones['tone1_freq']:g} Hz, not {FSEL_TONE_AMPLITUDE:g} V at "
+                                   f"{FSEL_AGREEMENT_FREQUENCY:g} Hz")
+            with np.errstate(divide="raise", invalid="raise", over="raise"):
+                values.update(fsel_figures(banks, values["tone_gain_100k"], tones["tone1_freq"], limits))
+            write_parameters(os.path.join(folder, "model_parameters_fsel.json"), banks)
+        else:
+            transistor_gain, frequency = filter_gain(folder)
+            if abs(frequency - AGREEMENT_FREQUENCY) > 1e-6 * AGREEMENT_FREQUENCY:
+                raise MeasureError(f"the filter run's tone is at {frequency:g} Hz, not {AGREEMENT_FREQUENCY:g}")
+            with np.errstate(divide="raise", invalid="raise", over="raise"):
+                values = figures(parameters_, transistor_gain, frequency)
 
-        # the corner's parameters, for the datasheet's curves
-        with open(os.path.join(folder, "model_parameters.json"), "w") as file:
-            json.dump({name: (list(value) if isinstance(value, tuple) else value)
-                       for name, value in vars(parameters_).items()}, file, indent=1)
+            # the corner's parameters, for the datasheet's curves
+            write_parameters(os.path.join(folder, "model_parameters.json"), parameters_)
         print_figures(values)
     except (MeasureError, FloatingPointError, ValueError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
@@ -301,4 +472,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,4 +1,4 @@
-* lewsc model parameters: OTA transfer, noise and input capacitance, switch resistance, unit capacitor
+* lewsc model parameters: OTA at both bias settings, switch resistance, unit capacitor
 * benches/model.py puts the corner's models and cells ahead of this deck.
 
 vdd vdd 0 {vdd}
@@ -20,7 +20,10 @@ vph2b phi2b 0 {vdd}
 vvocm vocm0 0 0.6
 rvocm vocm0 vocm 1k
 
-xbias vdd 0 iref en pre preb vbp vbpc vbnc vbn vcmi lewsc_bias
+* bias at fsel = 0 until the last block runs
+vfs fs 0 0
+vfsb fsb 0 {vdd}
+xbias vdd 0 iref en pre preb vbp vbpc vbnc vbn vcmi fs fsb lewsc_bias
 xdut vdd 0 inp inn outp outn vocm vbp vbpc vbnc vbn cm cm phi1 phi1b phi2 phi2b pre preb lewsc_ota
 
 * The inductor servo holds the differential output at target at DC, so a sweep of target gives
@@ -35,7 +38,18 @@ bservo servo 0 v = v(vcmi) + (v(outp) - v(outn)) - v(target)
 coutp outp 0 1e-18
 coutn outn 0 1e-18
 lcm cm cmservo 1e12
-bcm cmservo 0 v = max(0, min({vdd}, v(vbn) + 20*((v(outp) + v(outn))/2 - v(vocm))))
+bcm cmservo 0 v = max(0, min({vdd}, v(vbn) + 20*(1 - v(force))*((v(outp) + v(outn))/2 - v(vocm))))
+
+* Current limits: force = 1 ties each output to vocm through 1 kohm and holds the CMFB gate at vbn,
+* so an overdriven input shows the largest current that each output sources and sinks. At force = 0
+* both terms vanish.
+vforce force 0 0
+bforcep outp 0 i = v(force)*(v(outp) - v(vocm))/1k
+bforcen outn 0 i = v(force)*(v(outn) - v(vocm))/1k
+
+* output drive for the output capacitance
+iacp 0 outp dc 0 ac 0
+iacn 0 outn dc 0 ac 0
 
 * one unit capacitor, and a transmission gate held on
 vunit unit 0 dc 0 ac 1
@@ -82,6 +96,98 @@ echo "unit_f = $&unit_f" >> model_blocks.values
 dc vswitch 0.2 1.0 0.01
 let ron_ohm = 10m / (-i(vswitchb))
 wrdata model_switch.txt ron_ohm
+
+* Transconductance from the same drive with the outputs shorted, as a differential current for a
+* differential input of 2 V
+ac lin 1 100k 100k
+let gm_s = mag(v(outp) - v(outn))*2*pi*100k/2
+echo "gm_fs0 = $&gm_s" >> model_blocks.values
+
+* output capacitance per side, driven in antiphase with the inputs held
+alter coutp = 1e-18
+alter coutn = 1e-18
+alter vin acmag = 0
+alter vinn acmag = 0
+alter vinn acphase = 0
+alter iacp acmag = 1
+alter iacn acmag = 1
+alter iacn acphase = 180
+ac lin 1 100k 100k
+let output_f = imag(1/v(outp))/(2*pi*100k)
+echo "output_f_fs0 = $&output_f" >> model_blocks.values
+alter iacp acmag = 0
+alter iacn acmag = 0
+alter iacn acphase = 0
+alter vin acmag = 1
+
+* current limits, with the input overdriven both ways
+alter vforce dc = 1
+alter vin dc = 0.25
+op
+let outp_a = (v(outp) - v(vocm))/1k
+let outn_a = (v(outn) - v(vocm))/1k
+echo "rising_p_fs0 = $&outp_a" >> model_blocks.values
+echo "rising_n_fs0 = $&outn_a" >> model_blocks.values
+alter vin dc = -0.25
+op
+let outp_a = (v(outp) - v(vocm))/1k
+let outn_a = (v(outn) - v(vocm))/1k
+echo "falling_p_fs0 = $&outp_a" >> model_blocks.values
+echo "falling_n_fs0 = $&outn_a" >> model_blocks.values
+alter vforce dc = 0
+alter vin dc = 0
+
+* The same at fsel = 1, where lewsc_bias raises the OTA's currents
+let supply = v(vdd)
+alter vfs dc = $&supply
+alter vfsb dc = 0
+dc vtarget -0.45 0.45 0.005
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+let vcm = (v(outp) + v(outn))/2
+wrdata model_ota_dc_fs1.txt vod vid vcm
+
+op
+echo "vcmi_fs1 = $&v(vcmi)" >> model_blocks.values
+noise v(outp,outn) vin dec 20 10 10meg 1
+setplot previous
+wrdata model_ota_noise_fs1.txt inoise_spectrum
+
+alter coutp = 1
+alter coutn = 1
+alter vinn acmag = 1
+alter vinn acphase = 180
+ac lin 1 100k 100k
+let input_f = imag(-i(vin))/(2*pi*100k)
+let gm_s = mag(v(outp) - v(outn))*2*pi*100k/2
+echo "input_f_fs1 = $&input_f" >> model_blocks.values
+echo "gm_fs1 = $&gm_s" >> model_blocks.values
+
+alter coutp = 1e-18
+alter coutn = 1e-18
+alter vin acmag = 0
+alter vinn acmag = 0
+alter vinn acphase = 0
+alter iacp acmag = 1
+alter iacn acmag = 1
+alter iacn acphase = 180
+ac lin 1 100k 100k
+let output_f = imag(1/v(outp))/(2*pi*100k)
+echo "output_f_fs1 = $&output_f" >> model_blocks.values
+
+alter vforce dc = 1
+alter vin dc = 0.25
+op
+let outp_a = (v(outp) - v(vocm))/1k
+let outn_a = (v(outn) - v(vocm))/1k
+echo "rising_p_fs1 = $&outp_a" >> model_blocks.values
+echo "rising_n_fs1 = $&outn_a" >> model_blocks.values
+alter vin dc = -0.25
+op
+let outp_a = (v(outp) - v(vocm))/1k
+let outn_a = (v(outn) - v(vocm))/1k
+echo "falling_p_fs1 = $&outp_a" >> model_blocks.values
+echo "falling_n_fs1 = $&outn_a" >> model_blocks.values
 
 rusage time
 .endc

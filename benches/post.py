@@ -9,8 +9,11 @@ from measure import (MeasureError, clock_instants, crossings, level_with_poles, 
                      print_figures, read_record, read_times, sample, settled_from, settled_levels, time_above,
                      tone_amplitude, tone_phasor, whole_cycles, window_values)
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir)
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "model"))
 from tester.lewsc_tester import TesterError, analyse  # noqa: E402
+from lewsc_model import drawn_poles  # noqa: E402
 
 OUTPUTS = ["v(outp)", "v(outn)"]
 
@@ -159,15 +162,35 @@ def wake(folder):
     }
 
 
-def teststep(folder):
-    record, times = load(folder, "teststep", ["v(atest)", "v(polarity)"],
+def test_record(folder, bench):
+    """A test-pin record and its first three polarity toggles after settle_from."""
+    record, times = load(folder, bench, ["v(atest)", "v(polarity)"],
                          ["vref", "cu_units", "k4_units", "settle_from", "ncycles"])
-    time, polarity = record["time"], record["v(polarity)"]
-    period, offset = times["clock_period"], times["sample_offset"]
-    toggles = crossings(time, polarity, (polarity.min() + polarity.max()) / 2)
+    polarity = record["v(polarity)"]
+    toggles = crossings(record["time"], polarity, (polarity.min() + polarity.max()) / 2)
     toggles = toggles[toggles > times["settle_from"]]
     if len(toggles) < 3:
         raise MeasureError(f"{len(toggles)} polarity toggles after settle_from, 3 are needed")
+    return record, times, toggles
+
+
+def tester_reading(record, times, toggles, skip):
+    """The tester procedure on the two half-periods between the first three toggles."""
+    period, cycles = times["clock_period"], times["ncycles"]
+    instants = clock_instants(period, times["sample_offset"], toggles[0], toggles[2])
+    if cycles != round(cycles) or len(instants) != 2 * cycles:
+        raise MeasureError(f"{len(instants)} clock samples from the first toggle to the third, "
+                           f"not twice ncycles = {cycles:g}")
+    try:
+        return analyse(instants, sample(record["time"], record["v(atest)"], instants), int(cycles), period,
+                       skip=skip)
+    except TesterError as error:
+        raise MeasureError(f"tester: {error}")
+
+
+def teststep(folder):
+    record, times, toggles = test_record(folder, "teststep")
+    time, period, offset = record["time"], times["clock_period"], times["sample_offset"]
 
     # settled levels of the half-periods between the first three toggles
     segments = []
@@ -188,16 +211,7 @@ def teststep(folder):
     # At tt the samples still differ from a two-pole response by about 1 mV at the sixth, alike for
     # both directions, so f0 and Q of a rising and a falling half-period split by 1 to 2% and their
     # mean stays within 0.2% for skips from 6 to 15.
-    cycles = times["ncycles"]
-    instants = clock_instants(period, offset, toggles[0], toggles[2])
-    if cycles != round(cycles) or len(instants) != 2 * cycles:
-        raise MeasureError(f"{len(instants)} clock samples from the first toggle to the third, "
-                           f"not twice ncycles = {cycles:g}")
-    try:
-        result = analyse(instants, sample(time, record["v(atest)"], instants), int(cycles), period,
-                         skip=6)
-    except TesterError as error:
-        raise MeasureError(f"tester: {error}")
+    result = tester_reading(record, times, toggles, skip=6)
     figures.update(f0_khz=result.f0_khz, q=result.q, tester_step_v=result.step_v)
     return figures
 
@@ -231,7 +245,75 @@ def otanoise(folder):
             "share_other_pct": 100 - sum(shares.values()), "ota_devices": len(ota)}
 
 
-BENCHES = {"response": response, "dcgain": dcgain, "wake": wake, "teststep": teststep, "otanoise": otanoise}
+# At the 100 kHz corner the poles decay by 0.64 a period, so a level or tone is fitted from 3 us on.
+FSEL_FIT_DELAY = 3e-6
+
+# The 40 mV test step is nearly settled after a few samples at the 100 kHz corner, so the tester
+# leaves out only the first two, which carry the OTAs' slewing.
+FSEL_TESTER_SKIP = 2
+
+
+def fsel(folder):
+    """The 100 kHz corner: DC gain, glitch of the mode toggles, tones and power."""
+    windows = [f"dc_{level}_{edge}" for level in ("high", "low") for edge in ("from", "to")]
+    tones = [f"{tone}_{key}" for tone in ("tone1", "tone2") for key in ("freq", "from", "to")]
+    toggles = [f"toggle{index}" for index in range(1, 5)]
+    keys = ["supply", *windows, "dc_step", "hold_from", *toggles, "hold_to", *tones, "tone_amplitude"]
+    record, times = load(folder, "fsel", [*OUTPUTS, "i_supply"], keys)
+    time, period = record["time"], times["clock_period"]
+
+    # DC gain from the two levels, both fitted with one pair of poles
+    segments = []
+    for level in ("high", "low"):
+        start, stop = times[f"dc_{level}_from"], times[f"dc_{level}_to"]
+        segments.append(output_samples(record, times, start + FSEL_FIT_DELAY, stop)[1])
+    high, low = settled_levels(segments)
+    gain = (high - low) / times["dc_step"]
+    figures = {"dc_gain": gain, "gain_error_pct": (gain - 1) * 100}
+
+    # tones against that gain; the first tone's own gain is also kept for the model's agreement
+    amplitude = times["tone_amplitude"]
+    for tone, name in (("tone1", "gain_100k_db"), ("tone2", "stop_400k_db")):
+        frequency, start, stop = (times[f"{tone}_{key}"] for key in ("freq", "from", "to"))
+        _, difference, _ = output_samples(record, times, start + FSEL_FIT_DELAY, stop)
+        tone_gain = abs(tone_phasor(difference, period, frequency)) / amplitude
+        figures[name] = decibels(tone_gain / gain, name)
+        if tone == "tone1":
+            figures["tone_gain_100k"] = tone_gain
+
+    # Mode toggles: the held level is fitted before the first toggle, and every sample from there
+    # to the end of the hold is compared with it.
+    _, held, _ = output_samples(record, times, times["hold_from"] + FSEL_FIT_DELAY, times["toggle1"])
+    level = settled_levels([held])[0]
+    ends = [*(times[name] for name in toggles[1:]), times["hold_to"]]
+    departures = []
+    for start, stop in zip((times[name] for name in toggles), ends):
+        _, difference, _ = output_samples(record, times, start, stop)
+        departures.append(np.max(np.abs(difference - level)))
+    figures["glitch_mv"] = max(departures) * 1e3
+    figures.update({f"glitch{index}_mv": value * 1e3 for index, value in enumerate(departures, 1)})
+
+    # supply power over whole periods of the two levels, at fsel = 1
+    start = min(times["dc_high_from"], times["dc_low_from"]) + FSEL_FIT_DELAY
+    end = max(times["dc_high_to"], times["dc_low_to"])
+    stop = start + period * np.floor((end - start) / period + 1e-6)
+    figures["active_uw"] = times["supply"] * mean_over(time, record["i_supply"], start, stop) * 1e6
+    return figures
+
+
+def fseltest(folder):
+    """Tester procedure on a test record of the 100 kHz corner, against the poles of the units drawn."""
+    record, times, toggles = test_record(folder, "fseltest")
+    result = tester_reading(record, times, toggles, skip=FSEL_TESTER_SKIP)
+    _, f0_hz, q = drawn_poles(1)
+    expected = 2 * times["cu_units"] / times["k4_units"] * times["vref"]
+    return {"tester_f0_khz": result.f0_khz, "tester_q": result.q, "tester_step_v": result.step_v,
+            "tester_f0_error_pct": 100 * (result.f0_khz * 1e3 / f0_hz - 1),
+            "tester_q_error_pct": 100 * (result.q / q - 1),
+            "tester_step_error_pct": 100 * (result.step_v / expected - 1)}
+
+BENCHES = {"response": response, "dcgain": dcgain, "wake": wake, "teststep": teststep, "otanoise": otanoise, "fsel": fsel,
+           "fseltest": fseltest}
 
 
 def main(arguments):

@@ -28,6 +28,7 @@ esigp sigp 0 value = {0.6 + 0.5*v(diff)}
 esign sign 0 value = {0.6 - 0.5*v(diff)}
 ven en_drive 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
 vtest test_drive 0 0
+vfsel fsel_drive 0 0
 vpol pol_drive 0 0
 
 .save v(outp) v(outn)

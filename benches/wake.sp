@@ -18,6 +18,7 @@ esigp sigp 0 value = {0.6 + 0.5*v(diff)}
 esign sign 0 value = {0.6 - 0.5*v(diff)}
 ven en_drive 0 pwl(0 0 {t_en - 1n} 0 {t_en + 1n} {vdd})
 vtest test_drive 0 0
+vfsel fsel_drive 0 0
 
 * The routed sequencer (make flow) on the kit's cells on dvdd, with clk running and held in reset,
 * so its leakage and its clock gate's current count in powerdown_ua.

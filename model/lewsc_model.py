@@ -2,10 +2,11 @@
 
 Integrator 1 (OTA1, capacitor CA) takes its charge on phi2 from K1 (input), K4 (the opposite output
 of OTA2) and Cu, all sampled on phi1. Integrator 2 (OTA2, CB) takes its charge on phi1 from K5 (the
-opposite output of OTA1) and K6 (its own output), which are emptied on phi2. Voltages are counted
-from their references: signal plates from vocm, virtual grounds from vcmi. Index 0 is the p half
-circuit and 1 the n half circuit.
+opposite output of OTA1) and K6 (its own output), which are emptied on phi2. With fsel = 1 a bank
+of units joins each of K1, K4, K5 and K6. Voltages are counted from their references: signal plates
+from vocm, virtual grounds from vcmi. Index 0 is the p half circuit and 1 the n half circuit.
 """
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -14,6 +15,14 @@ BOLTZMANN = 1.380649e-23
 
 # unit capacitors of each half circuit, as lewsc_caps draws them
 UNITS = {"ca": 36, "k1": 4, "k4": 4, "cu": 1, "cb": 27, "k5": 6, "k6": 6}
+
+# charger banks of each half circuit, in parallel with their capacitor at fsel = 1
+BANK_UNITS = {"k1": 11, "k4": 11, "k5": 33, "k6": 33}
+
+# lewsc_tgate instances in parallel on each plate, so a plate's on-resistance is the gate's divided
+# by its count. Right plates rf1 (K1 and K4 banks) and rf2 (K5 and K6 banks) are shared.
+LEFT_GATES = {"k1": 1, "k4": 1, "k5": 1, "k6": 1, "k1bank": 2, "k4bank": 2, "k5bank": 4, "k6bank": 4}
+RIGHT_GATES = {"r1": 1, "r2": 1, "rf1": 3, "rf2": 8}
 
 # kit CMIM matching: 1% times 1/sqrt(area in um2), so 0.1% for a 10 x 10 um unit
 UNIT_SIGMA = 0.01 / 10
@@ -36,15 +45,29 @@ class Parameters:
     flicker_hz: float = 0.0                    # OTA flicker corner
     temperature_k: float = 300.15
     unit_scale: dict = field(default_factory=dict)   # capacitor name to a factor on its value
+    fsel: int = 0
+    bank_plate_f: tuple = (0.0, 0.0)           # right-plate wiring rf1 and rf2, per side
+    output_f: tuple = (0.0, 0.0)               # OTA1 and OTA2 outputs: the OTA, wiring and ADC, per side
+    hold_tau_s: float = 0.0                    # OTA1 holding on phi1 while K5 takes its output
+    source_a: tuple = (math.inf, math.inf)     # largest output current of OTA1 and OTA2, per side
+    sink_a: tuple = (math.inf, math.inf)
+
+
+def unit_counts(parameters):
+    counts = dict(UNITS)
+    if parameters.fsel:
+        counts.update({f"{name}bank": units for name, units in BANK_UNITS.items()})
+    return counts
 
 
 def capacitors(parameters, draws=None):
     """Each capacitor of both half circuits in farads, the sum of its units.
 
     draws maps a capacitor's name to a (2, units) array of standard normal numbers, one per unit.
+    With fsel = 1 the banks are listed as well (k1bank ...).
     """
     values = {}
-    for name, units in UNITS.items():
+    for name, units in unit_counts(parameters).items():
         scale = parameters.unit_scale.get(name, 1.0)
         if draws is None:
             values[name] = np.full(2, units * parameters.unit_f * scale)
@@ -53,14 +76,55 @@ def capacitors(parameters, draws=None):
     return values
 
 
-def mismatch_draws(generator):
-    return {name: generator.standard_normal((2, units)) for name, units in UNITS.items()}
+def mismatch_draws(generator, fsel=0):
+    # the banks draw after the others, so the 25 kHz draws stay as they were
+    draws = {name: generator.standard_normal((2, units)) for name, units in UNITS.items()}
+    if fsel:
+        draws.update({f"{name}bank": generator.standard_normal((2, units)) for name, units in BANK_UNITS.items()})
+    return draws
+
+
+def drawn_poles(fsel, clock_hz=1e6):
+    """Pole, f0 and Q of s = fclock ln(p) for the ideal phasing of the units drawn at either setting."""
+    counts = unit_counts(Parameters(fsel=fsel))
+    ratio = {name: (counts[name] + counts.get(f"{name}bank", 0)) / counts[reference]
+             for name, reference in (("k1", "ca"), ("k4", "ca"), ("k5", "cb"), ("k6", "cb"))}
+
+    # (1 + K6 - 1/z)(1 - 1/z) + K4 K5 / z = 0
+    roots = np.roots([1 + ratio["k6"], -(2 + ratio["k6"] - ratio["k4"] * ratio["k5"]), 1])
+    pole = roots[np.argmax(roots.imag)]
+    if not pole.imag > 0:
+        raise ValueError(f"the drawn units give no complex pole pair ({roots})")
+    s = np.log(pole) * clock_hz
+    return pole, abs(s) / (2 * np.pi), abs(s) / (-2 * s.real)
+
+
+def remaining_error(error, tau, capacitance, current, time):
+    """Output error left after time, for an OTA whose phase starts with the given error.
+
+    The OTA slews at current into capacitance until the error is within the linear range
+    current tau / capacitance, and then settles exponentially with tau. Returns the error and the
+    time spent slewing.
+    """
+    if tau <= 0:
+        return 0.0, 0.0
+    linear = current * tau / capacitance
+    size = abs(error)
+    if size <= linear:
+        return error * math.exp(-time / tau), 0.0
+    slewing = (size - linear) * capacitance / current
+    if slewing >= time:
+        return math.copysign(size - current * time / capacitance, error), time
+    return math.copysign(linear * math.exp(-(time - slewing) / tau), error), slewing
 
 
 class Biquad:
     def __init__(self, parameters, caps=None, ideal=False):
         self.p = parameters
-        self.c = caps if caps is not None else capacitors(parameters)
+        self.drawn = caps if caps is not None else capacitors(parameters)
+        missing = [name for name in unit_counts(parameters) if name not in self.drawn]
+        if missing:
+            raise ValueError(f"no value for {', '.join(missing)}")
         self.ideal = ideal
         self.period = 1 / parameters.clock_hz
         if ideal:
@@ -68,6 +132,24 @@ class Biquad:
         else:
             self.left_over = tuple(np.exp(-parameters.settle_s / tau) if tau > 0 else 0.0
                                    for tau in parameters.tau_s)
+
+        # each bank in parallel with its capacitor, its right plate's wiring with the others
+        self.c = dict(self.drawn)
+        self.plate = parameters.plate_f
+        if parameters.fsel:
+            for name in BANK_UNITS:
+                self.c[name] = self.drawn[name] + self.drawn[f"{name}bank"]
+            self.plate = tuple(a + b for a, b in zip(parameters.plate_f, parameters.bank_plate_f))
+
+        # Slewing and the recharge of the reset plates enter only where the OTAs have a current
+        # limit. Without one, every phase settles as a linear step, as the 25 kHz figures always have.
+        currents = [*parameters.source_a, *parameters.sink_a]
+        if len(currents) != 4 or any(not current > 0 for current in currents):
+            raise ValueError(f"OTA current limits {parameters.source_a} and {parameters.sink_a} are not positive")
+        self.limit_a = [min(source, sink) for source, sink in zip(parameters.source_a, parameters.sink_a)]
+        self.limited = not ideal and any(math.isfinite(limit) for limit in self.limit_a)
+        self.loads = loop_loads(self)
+        self.slewed_s = 0.0
 
     # OTA input needed for a differential output
     def input_for(self, vod):
@@ -103,6 +185,11 @@ class Biquad:
                 break
         return v
 
+    def shortfall(self, error, tau, capacitance, ota):
+        left, slewing = remaining_error(error, tau, capacitance, self.limit_a[ota], self.p.settle_s)
+        self.slewed_s = max(self.slewed_s, slewing)
+        return left
+
     def virtual_ground(self, total, total_caps, output_caps, fixed, v):
         return [(total[s] + fixed[s] + output_caps[s] * v[s]) / total_caps[s] for s in (0, 1)]
 
@@ -115,15 +202,27 @@ class Biquad:
         cp1 = p.virtual_f[0]
         v1 = self.settle([c["ca"][s] + cp1 for s in (0, 1)], g1, c["ca"], [0.0, 0.0], noise["vn1_phase1"])
 
+        # K5 of the other half, reset to vocm, draws its charge from OTA1's output
+        taken = list(v1)
+        if self.limited:
+            tau, load = p.hold_tau_s, self.loads["hold1"][1]
+            taken = [v1[s] + self.shortfall(-c["k5"][1 - s] * v1[s] / load[s], tau, load[s], 0) for s in (0, 1)]
+
         # OTA2 integrates; K5 sees the opposite output of OTA1
-        cp2, cr2 = p.virtual_f[1], p.plate_f[1]
+        cp2, cr2 = p.virtual_f[1], self.plate[1]
         total = [g2[s] + r2[s] + noise["q2_phase1"][s] for s in (0, 1)]
         total_caps = [c["cb"][s] + cp2 + c["k5"][s] + c["k6"][s] + cr2 for s in (0, 1)]
         output_caps = [c["cb"][s] + c["k6"][s] for s in (0, 1)]
-        fixed = [c["k5"][s] * v1[1 - s] for s in (0, 1)]
+        fixed = [c["k5"][s] * taken[1 - s] for s in (0, 1)]
         final = self.settle(total_caps, total, output_caps, fixed, noise["vn2_phase1"])
         start = state["v2"]
-        v2 = [final[s] + (start[s] - final[s]) * self.left_over[1] for s in (0, 1)]
+        if self.limited:
+            # K6 and K4 of the other half come back from vocm and take their charge from OTA2 as well
+            tau, load = p.tau_s[1], self.loads["integrator2"][1]
+            error = [start[s] - final[s] - (c["k6"][s] + c["k4"][1 - s]) * final[s] / load[s] for s in (0, 1)]
+            v2 = [final[s] + self.shortfall(error[s], tau, load[s], 1) for s in (0, 1)]
+        else:
+            v2 = [final[s] + (start[s] - final[s]) * self.left_over[1] for s in (0, 1)]
         vg2 = self.virtual_ground(total, total_caps, output_caps, fixed, v2)
         g2_new = [c["cb"][s] * (vg2[s] - v2[s]) + cp2 * vg2[s] for s in (0, 1)]
 
@@ -136,14 +235,18 @@ class Biquad:
         c, p = self.c, self.p
         g1, g2, r1 = state["g1"], state["g2"], state["r1"]
 
-        cp1, cr1 = p.virtual_f[0], p.plate_f[0]
+        cp1, cr1 = p.virtual_f[0], self.plate[0]
         total = [g1[s] + r1[s] for s in (0, 1)]
         total_caps = [c["ca"][s] + cp1 + c["k1"][s] + c["k4"][s] + c["cu"][s] + cr1 for s in (0, 1)]
         output_caps = list(c["ca"])
         fixed = [0.0, 0.0]
         final = self.settle(total_caps, total, output_caps, fixed, noise["vn1_phase2"])
         start = state["v1"]
-        v1 = [final[s] + (start[s] - final[s]) * self.left_over[0] for s in (0, 1)]
+        if self.limited:
+            tau, load = p.tau_s[0], self.loads["integrator1"][1]
+            v1 = [final[s] + self.shortfall(start[s] - final[s], tau, load[s], 0) for s in (0, 1)]
+        else:
+            v1 = [final[s] + (start[s] - final[s]) * self.left_over[0] for s in (0, 1)]
         vg1 = self.virtual_ground(total, total_caps, output_caps, fixed, v1)
         g1_new = [c["ca"][s] * (vg1[s] - v1[s]) + cp1 * vg1[s] - noise["q1_phase2"][s] for s in (0, 1)]
 
@@ -156,6 +259,44 @@ class Biquad:
     def cycle(self, state, vin, noise=None):
         noise = noise or QUIET
         return self.phase2(self.phase1(state, vin, noise), noise)
+
+
+def loop_loads(biquad):
+    """Feedback factor and effective load capacitance, per side, of each OTA where it settles.
+
+    integrator1 is OTA1 on phi2 and integrator2 OTA2 on phi1, each with every capacitor on its
+    virtual ground; hold1 is OTA1 on phi1, holding CA while K5 of the other half takes its output.
+    A one-pole OTA settles with tau = load / (beta gm).
+    """
+    c, p = biquad.c, biquad.p
+    loads = {}
+    for name, feedback, inputs, outputs in (
+            ("integrator1", ["ca"], ["k1", "k4", "cu"], []),
+            ("integrator2", ["cb", "k6"], ["k5"], ["k4"]),
+            ("hold1", ["ca"], [], ["k5"])):
+        ota = 1 if name == "integrator2" else 0
+        plate = biquad.plate[ota] if inputs else 0.0
+        beta, load = np.zeros(2), np.zeros(2)
+        for s in (0, 1):
+            around = sum(c[key][s] for key in feedback)
+            others = p.virtual_f[ota] + plate + sum(c[key][s] for key in inputs)
+            beta[s] = around / (around + others)
+            # left plates on this output belong to the other half's capacitors
+            load[s] = p.output_f[ota] + sum(c[key][1 - s] for key in outputs) + around * (1 - beta[s])
+        loads[name] = (beta, load)
+    return loads
+
+
+def plate_time_constants(biquad, ron_ohms):
+    """Ron C of every switched plate of one half circuit, for a gate of ron_ohms and its parallel count."""
+    c, p = biquad.drawn, biquad.p
+    plates = {name: ron_ohms / LEFT_GATES[name] * c[name][0] for name in unit_counts(p) if name in LEFT_GATES}
+    shared = {"r1": (["k1", "k4", "cu"], p.plate_f[0]), "r2": (["k5", "k6"], p.plate_f[1])}
+    if p.fsel:
+        shared.update(rf1=(["k1bank", "k4bank"], p.bank_plate_f[0]), rf2=(["k5bank", "k6bank"], p.bank_plate_f[1]))
+    for plate, (names, wiring) in shared.items():
+        plates[plate] = ron_ohms / RIGHT_GATES[plate] * (sum(c[name][0] for name in names) + wiring)
+    return plates
 
 
 QUIET = {"vn1_phase1": 0.0, "vn1_phase2": 0.0, "vn2_phase1": 0.0, "vn2_phase2": 0.0,
@@ -200,7 +341,8 @@ def linear_system(biquad):
     The OTA's gain is taken as its slope at zero, so the cycle is exactly linear and one step each
     gives the matrices.
     """
-    linear = Biquad(biquad.p, biquad.c, biquad.ideal)
+    linear = Biquad(biquad.p, biquad.drawn, biquad.ideal)
+    linear.limited = False
     linear.input_for = lambda vod: 0.0 if biquad.ideal else biquad.p.inverse[0] * vod
     size = len(STATE)
     matrix = np.zeros((size, size))
@@ -272,8 +414,8 @@ def noise_density(biquad, frequencies):
 
     # kT/C: every switched capacitor freezes kT C of charge each time its switches open. A white
     # sequence of variance var has the one-sided density 2 var / fclock.
-    integrator1 = [c["k1"][s] + c["k4"][s] + c["cu"][s] + p.plate_f[0] for s in (0, 1)]
-    integrator2 = [c["k5"][s] + c["k6"][s] + p.plate_f[1] for s in (0, 1)]
+    integrator1 = [c["k1"][s] + c["k4"][s] + c["cu"][s] + biquad.plate[0] for s in (0, 1)]
+    integrator2 = [c["k5"][s] + c["k6"][s] + biquad.plate[1] for s in (0, 1)]
     for name, caps in (("q1_phase1", integrator1), ("q1_phase2", integrator1),
                        ("q2_phase1", integrator2), ("q2_phase2", integrator2)):
         for side in (0, 1):
@@ -301,11 +443,22 @@ def integrated_noise(biquad, low=100.0, high=25e3, points=400):
 # Time-domain run for distortion: the input sampled through its switches at the end of phi1
 
 def sampled_input(biquad, signal, time, side):
-    """The input plate's voltage when its right-plate switch opens, lagging by its RC."""
+    """The input plate's voltage when its right-plate switch opens, lagging by its RC.
+
+    With fsel = 1 the K1 bank lags by its own gates' RC, and the result is the mean of both plates
+    weighted by their capacitance, which is what the integrator takes.
+    """
     p = biquad.p
-    value = signal(time) / 2 * (1 if side == 0 else -1)
-    lag = (biquad.ron(p.vocm + value) + biquad.ron(p.vcmi)) * biquad.c["k1"][side]
-    return signal(time - lag) / 2 * (1 if side == 0 else -1)
+    sign = 1 if side == 0 else -1
+    value = signal(time) / 2 * sign
+    lag = (biquad.ron(p.vocm + value) + biquad.ron(p.vcmi)) * biquad.drawn["k1"][side]
+    if not p.fsel:
+        return signal(time - lag) / 2 * sign
+
+    bank = biquad.drawn["k1bank"][side]
+    bank_lag = (biquad.ron(p.vocm + value) / LEFT_GATES["k1bank"] + biquad.ron(p.vcmi) / RIGHT_GATES["rf1"]) * bank
+    main = biquad.drawn["k1"][side]
+    return (main * signal(time - lag) + bank * signal(time - bank_lag)) / (main + bank) / 2 * sign
 
 
 def run(biquad, signal, cycles):
@@ -321,15 +474,27 @@ def run(biquad, signal, cycles):
     return outputs
 
 
-def thd_dbc(biquad, amplitude, frequency, settle_periods=2, periods=4, harmonics=5):
-    """THD of a differential sine of the given peak amplitude, by DFT over whole periods."""
+def sine_record(biquad, amplitude, frequency, settle_periods, periods):
+    """Whole periods of the output for a sine of the given peak amplitude, after settle_periods."""
     per_period = biquad.p.clock_hz / frequency
     if abs(per_period - round(per_period)) > 1e-9:
         raise ValueError(f"{frequency:g} Hz is no whole divisor of the clock")
     per_period = round(per_period)
     output = run(biquad, lambda t: amplitude * np.sin(2 * np.pi * frequency * t),
                  per_period * (settle_periods + periods))
-    record = output[per_period * settle_periods:]
+    return output[per_period * settle_periods:], per_period
+
+
+def tone_gain_db(biquad, amplitude, frequency, settle_periods=20, periods=10):
+    """Gain of the time-domain run at a sine of the given peak amplitude, slewing included."""
+    record, per_period = sine_record(biquad, amplitude, frequency, settle_periods, periods)
+    tone = 2 * abs(np.mean(record * np.exp(-2j * np.pi * np.arange(len(record)) / per_period)))
+    return float(20 * np.log10(tone / amplitude))
+
+
+def thd_dbc(biquad, amplitude, frequency, settle_periods=2, periods=4, harmonics=5):
+    """THD of a differential sine of the given peak amplitude, by DFT over whole periods."""
+    record, per_period = sine_record(biquad, amplitude, frequency, settle_periods, periods)
     k = np.arange(len(record))
     tones = [abs(np.mean(record * np.exp(-2j * np.pi * order * k / per_period)))
              for order in range(1, harmonics + 1)]

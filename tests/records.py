@@ -197,3 +197,63 @@ def teststep_record(errors_pct, toggles=(30, 55, 80), inverted=False):
         polarity = SUPPLY - polarity
     atest = atest * (1 + 0.5 * glitch(time))
     return {"time": time, "v(atest)": atest, "v(polarity)": polarity}, dict(TESTSTEP_TIMES)
+
+
+
+def pole_settling(count, final, size, pole):
+    """count samples of final + size Re(pole^k), a sampled two-pole step."""
+    return final + size * (complex(pole) ** np.arange(count)).real
+
+
+def fsel_record(gain, gain_100k_db, stop_400k_db, pole, departures, supply_current=180e-6):
+    """The fsel bench after 8 idle periods: two DC levels of +-0.3 V, a held +0.15 V with four
+    toggles, each window carrying its departure (V) in one sample, and the two tones; every segment
+    settles as a two-pole response."""
+    level, amplitude = 0.3, 0.15
+    hold = [18, 8, 5, 8, 5]
+    starts = 8 + np.cumsum([0, 11, 11, sum(hold), 16, 15])
+    hold_samples = pole_settling(sum(hold), gain * level / 2, -1.5 * gain * level, 0.5 * pole)
+    for index, departure in enumerate(departures):
+        hold_samples[sum(hold[:index + 1]) + 2] += departure
+    parts = [(8, lambda k: 0 * k),
+             (11, lambda k: pole_settling(len(k), gain * level, -0.5 * gain * level, pole)),
+             (11, lambda k: pole_settling(len(k), -gain * level, 1.9 * gain * level, pole)),
+             (sum(hold), lambda k: hold_samples)]
+    for frequency, decibels, phase, count in ((100e3, gain_100k_db, 0.7, 16), (400e3, stop_400k_db, -1.1, 15)):
+        size = gain * 10 ** (decibels / 20) * amplitude
+        w = 2 * np.pi * frequency * PERIOD
+        parts.append((count, lambda k, size=size, w=w, phase=phase:
+                      size * np.cos(w * k + phase) + pole_settling(len(k), 0, 0.4 * gain * amplitude, pole)))
+    time, difference = sampled_record(PERIOD * starts[-1], segments(parts))
+
+    toggles = [PERIOD * (starts[2] + sum(hold[:index + 1])) for index in range(4)]
+    times = {"clock_period": PERIOD, "sample_offset": OFFSET, "supply": SUPPLY,
+             "dc_high_from": PERIOD * starts[0], "dc_high_to": PERIOD * starts[1],
+             "dc_low_from": PERIOD * starts[1], "dc_low_to": PERIOD * starts[2], "dc_step": 2 * level,
+             "hold_from": PERIOD * starts[2], **{f"toggle{index}": value for index, value in enumerate(toggles, 1)},
+             "hold_to": PERIOD * starts[3], "tone_amplitude": amplitude,
+             "tone1_freq": 100e3, "tone1_from": PERIOD * starts[3], "tone1_to": PERIOD * starts[4],
+             "tone2_freq": 400e3, "tone2_from": PERIOD * starts[4], "tone2_to": PERIOD * starts[5]}
+    columns = {"time": time, **outputs(difference * (1 + 0.5 * glitch(time)) + 0.2 * glitch(time),
+                                       0.6 + 0.05 * glitch(time)),
+               "i_supply": supply_current * (1 + 3 * ripple(time))}
+    return columns, times
+
+
+FSELTEST_TIMES = {"clock_period": PERIOD, "sample_offset": OFFSET, "vref": 0.3, "cu_units": 1, "k4_units": 15,
+                  "settle_from": 6e-6, "ncycles": 16}
+
+
+def fseltest_record(pole, step_v=0.04, toggles=(20, 36, 52), inverted=False):
+    """atest of the 100 kHz corner: a step of step_v at each polarity toggle, settling with pole."""
+    levels = [0.6 + step_v / 2 * (-1) ** index for index in range(len(toggles) + 1)]
+    bounds = [0, *toggles, toggles[-1] + 3]
+    atest = np.concatenate([pole_settling(stop - start, levels[index], levels[index - 1] - levels[index]
+                                          if index else 0, pole)
+                            for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:]))])
+    instants = [PERIOD * toggle + 3e-9 for toggle in toggles]
+    time, atest = sampled_record(PERIOD * bounds[-1], atest, instants)
+    polarity = SUPPLY * sum((-1) ** index * edge(time, instant) for index, instant in enumerate(instants))
+    if inverted:
+        polarity = SUPPLY - polarity
+    return {"time": time, "v(atest)": atest * (1 + 0.5 * glitch(time)), "v(polarity)": polarity}, dict(FSELTEST_TIMES)

@@ -308,6 +308,93 @@ class TeststepTest(PostTest):
         self.assertFails("teststep", "tester: a step of")
 
 
+# z-domain f0 and Q of the units drawn at fsel = 1 (poles 0.58144 +- 0.26649j)
+FSEL_F0_KHZ = 98.679
+FSEL_Q = 0.69368
+
+
+def sampled_pole(f0_khz, q):
+    omega = 2 * np.pi * f0_khz * 1e3
+    s = omega * (-1 / (2 * q) + 1j * np.sqrt(1 - 1 / (4 * q * q)))
+    return np.exp(s * records.PERIOD)
+
+
+class FselTest(PostTest):
+    def write_fsel(self, departures=(0.2e-3, 0.7e-3, 0.4e-3, 0.1e-3), **options):
+        columns, times = records.fsel_record(0.997, -3.1, -19.4, sampled_pole(FSEL_F0_KHZ, FSEL_Q), departures,
+                                             **options)
+        self.write("fsel", columns, times)
+        return columns, times
+
+    def test_known_answer(self):
+        self.write_fsel()
+        self.assertFigures("fsel", {
+            "dc_gain": 0.997, "gain_error_pct": -0.3, "gain_100k_db": -3.1, "stop_400k_db": -19.4,
+            "glitch_mv": 0.7, "glitch1_mv": 0.2, "glitch2_mv": 0.7, "glitch3_mv": 0.4, "glitch4_mv": 0.1,
+            "active_uw": 216.0, "tone_gain_100k": 0.997 * 10 ** (-3.1 / 20)},
+            {"dc_gain": 1e-6, "gain_error_pct": 1e-4, "gain_100k_db": 1e-4, "stop_400k_db": 1e-4,
+             "glitch_mv": 1e-4, "glitch1_mv": 1e-4, "glitch2_mv": 1e-4, "glitch3_mv": 1e-4, "glitch4_mv": 1e-4,
+             "active_uw": 1e-3, "tone_gain_100k": 1e-5})
+
+    def test_largest_departure_in_either_order(self):
+        for departures in ((0.9e-3, 0.1e-3, 0.3e-3, 0.2e-3), (0.1e-3, 0.2e-3, 0.3e-3, 0.9e-3),
+                           (-0.9e-3, 0.1e-3, 0.3e-3, 0.2e-3)):
+            with self.subTest(departures=departures):
+                self.write_fsel(departures)
+                self.assertAlmostEqual(self.figures("fsel")["glitch_mv"], 0.9, delta=1e-4)
+
+    def test_power_follows_the_current(self):
+        self.write_fsel(supply_current=90e-6)
+        self.assertAlmostEqual(self.figures("fsel")["active_uw"], 108.0, delta=1e-3)
+
+    def test_missing_toggle_time_fails(self):
+        columns, times = self.write_fsel()
+        del times["toggle3"]
+        self.write("fsel", columns, times)
+        self.assertFails("fsel", "no toggle3")
+
+    def test_missing_supply_fails(self):
+        columns, times = self.write_fsel()
+        del columns["i_supply"]
+        self.write("fsel", columns, times)
+        self.assertFails("fsel", "no column i_supply")
+
+
+class FselTestTest(PostTest):
+    def write_fseltest(self, f0_scale=1.012, q_scale=0.975, **options):
+        pole = sampled_pole(FSEL_F0_KHZ * f0_scale, FSEL_Q * q_scale)
+        columns, times = records.fseltest_record(pole, **options)
+        self.write("fseltest", columns, times)
+        return columns, times
+
+    def test_known_answer(self):
+        self.write_fseltest(step_v=0.0412)
+        self.assertFigures("fseltest", {
+            "tester_f0_khz": FSEL_F0_KHZ * 1.012, "tester_q": FSEL_Q * 0.975, "tester_step_v": 0.0412,
+            "tester_f0_error_pct": 1.2, "tester_q_error_pct": -2.5, "tester_step_error_pct": 3.0},
+            {"tester_f0_khz": 0.01, "tester_q": 1e-4, "tester_step_v": 1e-6, "tester_f0_error_pct": 0.01,
+             "tester_q_error_pct": 0.02, "tester_step_error_pct": 1e-3})
+
+    def test_errors_take_their_sign(self):
+        for f0_scale, q_scale in ((0.985, 1.02), (1.018, 0.97)):
+            for inverted in (False, True):
+                with self.subTest(f0_scale=f0_scale, q_scale=q_scale, inverted=inverted):
+                    self.write_fseltest(f0_scale, q_scale, inverted=inverted)
+                    figures = self.figures("fseltest")
+                    self.assertAlmostEqual(figures["tester_f0_error_pct"], 100 * (f0_scale - 1), delta=0.01)
+                    self.assertAlmostEqual(figures["tester_q_error_pct"], 100 * (q_scale - 1), delta=0.02)
+
+    def test_no_toggles_fails(self):
+        columns, times = self.write_fseltest()
+        columns["v(polarity)"] = 0 * columns["v(polarity)"]
+        self.write("fseltest", columns, times)
+        self.assertFails("fseltest", "polarity toggles after settle_from")
+
+    def test_wrong_ncycles_fails(self):
+        columns, times = self.write_fseltest()
+        self.write("fseltest", columns, {**times, "ncycles": 15})
+        self.assertFails("fseltest", "not twice ncycles")
+
 class CommandTest(PostTest):
     def test_unknown_bench_fails(self):
         self.assertFails("stability", "usage")

@@ -52,7 +52,7 @@ def expected(f0, q, steps, dropped=1):
             "levels": list(OFFSET + np.cumsum(steps)[dropped:])}
 
 
-class KnownAnswerTest(unittest.TestCase):
+class ReadingTest(unittest.TestCase):
     def assertResult(self, result, answer, tolerance=1e-4):
         self.assertAlmostEqual(result.f0_khz / answer["f0_khz"], 1, delta=tolerance)
         self.assertAlmostEqual(result.q / answer["q"], 1, delta=tolerance)
@@ -65,6 +65,8 @@ class KnownAnswerTest(unittest.TestCase):
             self.assertAlmostEqual(half.f0 / 1e3 / answer["f0_khz"], 1, delta=tolerance)
             self.assertAlmostEqual(half.q / answer["q"], 1, delta=tolerance)
 
+
+class KnownAnswerTest(ReadingTest):
     def test_grid(self):
         for f0 in (15e3, 23.8e3, 40e3):
             for q in (0.5, 0.74, 1.0):
@@ -109,6 +111,57 @@ class KnownAnswerTest(unittest.TestCase):
         result = analyse(2 * times, voltages, 40, 2 * PERIOD)
         self.assertAlmostEqual(result.f0_khz / 10, 1, delta=1e-4)
         self.assertAlmostEqual(result.q / 0.8, 1, delta=1e-4)
+
+
+# the charger corner (fsel = 1): the units drawn give 98.68 kHz and Q = 0.694, and the step is
+# 40 mV peak to peak, read at N = 16
+CHARGER_F0 = 98.68e3
+CHARGER_Q = 0.694
+
+
+class ChargerCornerTest(ReadingTest):
+    def assertReads(self, f0, q, steps, skip, tolerance=1e-6):
+        result = analyse(*biquad_record(f0, q, steps, 16), 16, PERIOD, skip)
+        self.assertResult(result, expected(f0, q, steps), tolerance)
+        return result
+
+    def test_both_polarities_and_skips(self):
+        for size in (0.02, -0.02):
+            for skip in (0, 4, 8):
+                with self.subTest(size=size, skip=skip):
+                    self.assertReads(CHARGER_F0, CHARGER_Q, [size, -size, size, -size, size], skip)
+
+    def test_other_corners_read_as_they_are(self):
+        # half and double the corner, and a lower Q, so a reading fixed near the design would fail
+        for f0, q in ((CHARGER_F0 / 2, CHARGER_Q), (2 * CHARGER_F0, CHARGER_Q), (CHARGER_F0, 0.55)):
+            with self.subTest(f0=f0, q=q):
+                self.assertReads(f0, q, [0.02, -0.02, 0.02, -0.02], 4)
+
+    def test_unequal_steps_in_both_orders(self):
+        for first in (0.021, -0.019):
+            steps = [first, -first + 0.002, first + 0.002, -first + 0.002]
+            with self.subTest(first=first):
+                self.assertReads(CHARGER_F0, CHARGER_Q, steps, 4)
+
+    def test_small_noise(self):
+        # 2 uV rms on 40 mV steps, seeded
+        times, voltages = biquad_record(CHARGER_F0, CHARGER_Q, [0.02, -0.02, 0.02, -0.02, 0.02], 16)
+        voltages = voltages + 2e-6 * np.random.default_rng(7).standard_normal(len(voltages))
+        result = analyse(times, voltages, 16, PERIOD, skip=4)
+        self.assertAlmostEqual(result.f0_khz / 98.68, 1, delta=0.01)
+        self.assertAlmostEqual(result.q / 0.694, 1, delta=0.01)
+
+    def test_records_that_must_fail(self):
+        times, voltages = biquad_record(CHARGER_F0, CHARGER_Q, [0.02, -0.02, 0.02, -0.02, 0.02], 16)
+        with self.assertRaisesRegex(TesterError, "16 samples per half-period less 9 skipped leave 7"):
+            analyse(times, voltages, 16, PERIOD, skip=9)
+        with self.assertRaisesRegex(TesterError, "not two or more whole half-periods"):
+            analyse(times, voltages, 15, PERIOD, skip=4)
+        with self.assertRaisesRegex(TesterError, "not two or more whole half-periods"):
+            analyse(times[:16], voltages[:16], 16, PERIOD, skip=4)
+        missed = biquad_record(CHARGER_F0, CHARGER_Q, [0.02, -0.02, -0.02, 0.02, -0.02], 16)
+        with self.assertRaisesRegex(TesterError, "polarity does not alternate"):
+            analyse(*missed, 16, PERIOD, skip=4)
 
 
 class RejectTest(unittest.TestCase):
@@ -225,6 +278,19 @@ class CommandTest(unittest.TestCase):
                 self.assertEqual(result.returncode, 1)
                 self.assertEqual(result.stdout, "")
                 self.assertIn(words, result.stderr)
+
+    def test_charger_corner_record(self):
+        self.write(*biquad_record(CHARGER_F0, CHARGER_Q, [0.02, -0.02, 0.02, -0.02], 16))
+        result = subprocess.run([sys.executable, str(ROOT / "tester" / "lewsc_tester.py"), str(self.path),
+                                 "--cycles", "16", "--clock-period", "1e-6", "--skip", "4"],
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+        # the record holds seven digits
+        self.assertAlmostEqual(figures["f0_khz"], 98.68, delta=0.05)
+        self.assertAlmostEqual(figures["q"], 0.694, delta=0.001)
+        self.assertAlmostEqual(figures["step_v"], 0.02, delta=1e-5)
+        self.assertEqual(figures["half_periods"], 3)
 
     def test_missing_file_fails(self):
         result = self.run_tester()
