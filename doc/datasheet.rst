@@ -110,6 +110,11 @@ Pins and modes
    * - atest
      - out
      - outp through a transmission gate in test mode, 10 pF tester load
+   * - fsel
+     - in
+     - 0 selects the 25 kHz corner, 1 the 100 kHz corner, both at 1 MHz. It may change at any time
+       without a glitch. With a signal present the output then settles as the new setting's own
+       response does (about 40 us to 1 mV after a change to the 25 kHz corner)
 
 .. list-table::
    :header-rows: 1

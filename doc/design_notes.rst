@@ -261,6 +261,96 @@ Paths that ngspice lowered
    path to benches/roles.py no longer existed. The project must be run from a lower-case path, as
    signoff's own copies are.
 
+Charger corner
+--------------
+
+Bank gates as separate instances
+   The first stage-2 biquad gave every bank plate its parallel lewsc_tgate instances as separate
+   instances, 96 gates or 192 transistors. The response deck at tt took 393 s of analysis time
+   against 255 s before the banks, with the same 18,600 time points, because ngspice spends about
+   92% of a run evaluating devices (its matrix load time) and every PSP device costs the same at
+   every iteration whether it switches or not. The parallel gates of one plate are now one
+   lewsc_tgate with that many fingers (fingers = N draws N gates as one device pair each), 28
+   instances in all, which ran the same deck in 311 s beside a 242 s run of the old netlist. xschem
+   writes no parameter on a top-level .subckt line, so the Makefile adds the fingers default to every
+   copy of lewsc_tgate's netlist. The drawn OTA still passes LVS with it.
+
+Cost of an idle transistor
+   With `rusage all`, the old netlist took 233 s at tt, the same netlist with 112 idle transistors
+   added 281 s, and the banks with their 28 gates 283 s (6.6% more iterations than the old netlist,
+   and 13% more load time an iteration). Every transistor in the filter is evaluated at every
+   iteration, so each always-on stage of the fsel logic is paid for in every bench.
+
+Stage-2 netlist over the CPU budget
+   The first complete stage-2 netlist (banks, a first synchroniser with four flops and six gated
+   lines, lewsc_bias with its fsel switches) had 489 transistors against 308 before, 59% more, where
+   the plan had counted about a hundred. Truncated copies of the dcgain deck (14 us) and the teststep
+   deck (20 us), run side by side with the old netlist's, took 1.45 and 1.64 times as long (62.9 s
+   against 43.3 s and 227.7 s against 138.5 s of analysis time): 12% more iterations and 30 to 47%
+   more load time an iteration. A whole teststep run at tt took 1,559 s of CPU beside eleven other
+   runs. Three changes followed. lewsc_clkgen lost two flops and two gated lines (below), 38
+   transistors. The fsel bench runs its own deck as the model's transistor run, so the separate
+   35 us filter run at fsel = 1 went. teststep measures its step with N = 16 instead of 40, which the
+   two-pole extrapolation of each level allows: with the stage-2 netlist at tt the 40-cycle form read
+   step_error_pct -0.071% (1,559 s of CPU beside eleven runs) and a 24-cycle form +0.030% (820 s
+   beside four), against a limit of 2%. The CPU summary of the CI run is in the README.
+
+A second bank copy that was not needed
+   The first synchroniser took fsel on the rising clock edge, again on the falling edge (fs), then
+   twice more for the banks: fs_a on the fall of phi2d for the K1 and K4 banks and fs_b on the rise of
+   phi2 for the K5 and K6 banks, so that the latter joined half a cycle later, on their reset phase.
+   Since an idle bank's right plate is parked on vcmi and its left plates on vocm on phase 2, an idle
+   bank already sits in the state that its reset phase leaves, and a K5 or K6 bank may join on the
+   same phase 1 as the K1 and K4 banks. fsel is now taken on the falling clock edge (fsel1) and on the
+   next fall of phi2d (fs, half a period later, which also switches lewsc_bias), and one pair of
+   phase-1 lines serves all four banks. A version that took fsel1 on the rising edge left fsel1 only
+   3.7 ns ahead of the fall of phi2d at slow (clkgen bench), hence the falling edge.
+
+Idle banks parked on vcmi, not vocm
+   The plan parked both plates of an idle bank on vocm. Its right plate then moves from vocm (0.6 V)
+   to vcmi (0.35 V) when the bank joins and back when it leaves: 88 units a side at 0.25 V, about
+   3.3 pC a side into vcmi and out of vocm at every change of fsel, on lines that the filter's own
+   plates sample. The right plates park on vcmi instead (kpark, on phase 2 while the bank is idle),
+   where their reset phase puts them, so joining and leaving move no charge. vcmi then charges the
+   parked banks during pre at fsel = 0 as well, so the stiff precharge replica was sized for the
+   banks' load at both settings (wake at the three corners with fsel = 0, and the fsel deck's start
+   from the precharge at fsel = 1).
+
+A bias step that the common-mode loops could not follow (open)
+   lewsc_bias switches the OTAs' currents between 1 and 5/3 as a step at each change of fs. In the
+   fsel deck at fast, the outputs' common mode fell from 0.600 V to 0.365 V on the first sample
+   after each change from 1 to 0 and rose to 0.776 V after each change from 0 to 1, and the
+   differential output moved by 16.2 mV (fsel_mode_glitch, at most 1 mV; 1.01 mV at tt). Each OTA's
+   sinks are split between vbn and the common-mode loop's cmg, which settles near vbn; a change of
+   fs moves vbn at once, while cmg, a node held by the sense capacitors, follows only through the
+   refresh capacitors, a third of the way each period. Until it has, the outputs' common mode
+   carries the whole change of vbn. A first fix fed the bias switches ramps of about 3 us from weak
+   long-channel inverters into 1.2 pF: the half-open gate switches of the current compensation then
+   sent vcmi and vbnc astray, the common mode fell to 0.05 V and the glitch read 138 mV at fast, so
+   the step was kept. The next fix is to reset each loop's sense node to vbn for one phase at a
+   change of fs, which needs a pulse line from lewsc_clkgen and two gates; it is not built, and the
+   row stays in signoff/pending.
+
+The held level read on a ringing tail
+   The first fsel deck stepped from -0.3 V to the held +0.15 V 18 us before the first toggle, and
+   the glitch was taken against a level fitted over that hold. The 0.45 V step left a slow tail of
+   about 0.6 mV that the two-pole fit did not describe, so a 0.8 mV departure at a toggle read
+   1.03 mV. The deck now holds -0.3 V and then +0.3 V for the DC gain, so the held level follows
+   +0.3 V and the filter moves by only 0.15 V into it.
+
+A deck that printed no supply
+   The fsel deck wrote `$&vdd` into its times file for the power figure, and ngspice stopped with
+   "&vdd: no such variable" after the whole 105 us run, because a .param is not a vector until a
+   .csparam copies it. The deck now has `.csparam vdd`.
+
+The first clock generator of the banks
+   A first cut with 144 added transistors kept the bank state in latches with weak keepers. In the
+   whole filter at fsel = 0 one latch flipped itself about 52 us into the response run, a bank
+   switched on, and gain_25k_db read -1.16 dB; with fsel high from the start the run stopped with
+   "timestep too small" at clk on the first edge after en. The generator was redrawn from the
+   static flop that en already uses, reset while en is low, and the fsel deck starts en 1.5 us into
+   the run, away from a clock edge.
+
 Sequencer
 ---------
 
