@@ -8,11 +8,8 @@
 * half-periods end near t_en + (k ncycles + 3) us. The first carries the wake transient of the
 * common mode, which atest sees. post.py extrapolates the settled level of the second and third
 * from their clock samples and takes the one step between them, where the common-mode disturbance
-* of each toggle cancels. N = 16 shortens the run for the charger banks in the netlist: each level
-* is extrapolated from its samples rather than waited for, so the step stays that of the 40-cycle
-* form (doc/design_notes.rst); the tester's f0 and Q of the 25 kHz corner are read from 10 samples
-* a half-period after its skip.
-.param t_en=2u ncycles=16
+* of each toggle cancels.
+.param t_en=2u ncycles=40
 .param t_stop={t_en + (3*ncycles + 5)*1u}
 .param settle_from={t_en + 6u}
 .csparam t_stop={t_stop}
@@ -25,7 +22,6 @@ vsigp sigp 0 0.6
 vsign sign 0 0.6
 ven en_drive 0 pwl(0 0 {t_en - 1n} 0 {t_en + 1n} {vdd})
 vtest test_drive 0 {vdd}
-vfsel fsel_drive 0 0
 
 * sequencer: reset released at 1 us, n pins from the binary digits of ncycles
 vdvdd dvdd 0 {dvdd}

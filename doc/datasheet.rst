@@ -9,7 +9,9 @@ the CMFB capacitors and both integrators are precharged during the first four cl
 enable. A test mode injects a known charge step and routes the output to the atest pin.
 
 Unless a section names another run, every figure on this page comes from the CI run of commit
-4b8103e on a clean clone with an empty HOME (`signoff run signoff/lewsc.toml`, SIGNOFF PASS). That
+4b8103e on a clean clone with an empty HOME (`signoff run signoff/lewsc.toml`, SIGNOFF PASS), which
+had no charger banks. The section on the charger corner gives the CI run of the filter with the
+banks, and the 25 kHz figures of both runs side by side. That
 run simulates lewsc_ota as extracted from its layout (with wiring capacitance) and the other cells
 from their schematic netlists with junction areas. Figures marked as model come from the charge model
 of the biquad, whose parameters come from block runs at the same corner in the same run.
@@ -350,6 +352,68 @@ in reset with clk running. At fast it takes about 1.28 uA of the 1.73 uA, nearly
 In this run the benches and faults of signoff/lewsc.toml took 7,980.6 s of ngspice analysis time
 in 64 runs, the longest 571.3 s (teststep at fast), and the flow 73 s of CPU. The README gives the
 breakdown.
+
+Charger corner (fsel)
+---------------------
+
+fsel = 1 selects a 100 kHz Butterworth corner at the same 1 MHz clock, for fast charger telemetry.
+Banks of capacitor units in parallel with K1, K4, K5 and K6 raise their ratios; CA and CB stay as
+they are, so no switch sits in series with an integrating capacitor. Each bank has its own
+left-plate gates (signal on the gated phase-1 delayed line, vocm on phi2d) and right-plate gates
+(vcmi on phase 1 or 2, the virtual ground on the other, and a park gate to vcmi), each plate with as
+many lewsc_tgate fingers as keep Ron·Cs within 12 ns at slow. An idle bank keeps its left plates on
+vocm and its right plate on vcmi, the state that its reset phase leaves, so it adds neither noise nor
+load to the 25 kHz filter and joining or leaving moves no charge. lewsc_clkgen takes fsel on the
+falling clock edge and again on the next fall of phi2d (fs), so all four banks join and leave in the
+gap before phase 1. fs also raises both OTAs' output-branch and sink currents by 5/3 through
+lewsc_bias, since at fsel = 1 each phase moves the charge of the whole output level.
+
+.. list-table:: Ratios of the two settings (units per side; CA = 36, CB = 27)
+   :header-rows: 1
+
+   * - Quantity
+     - fsel = 0
+     - fsel = 1
+     - Bank, units per side
+   * - K1 = K4
+     - 4/36
+     - 15/36
+     - 11 each
+   * - K5 = K6
+     - 6/27
+     - 39/27
+     - 33 each
+   * - z-domain response
+     - -3.00 dB at 25 kHz, -24.6 dB at 100 kHz
+     - -3.01 dB at 100 kHz, -14.5 dB at 250 kHz, -19.5 dB at 400 kHz
+     -
+   * - poles, f0 and Q of s = fclk·ln(p)
+     - 0.8990 ± 0.1000j, 23.79 kHz, 0.745
+     - 0.5814 ± 0.2665j, 98.68 kHz, 0.694
+     -
+   * - test step, peak to peak
+     - 150 mV
+     - 40 mV
+     -
+
+The array holds 344 units instead of 168. The fsel = 1 ratios keep OTA1's swing at 1.02 times the
+input (K5 = K6).
+
+{FSEL_TABLE}
+
+{BEFORE_AFTER}
+
+.. figure:: fsel_response_tt.png
+
+   Gain of the sampled output at both settings, tt: the charge model of each setting (lines) and the
+   transistor readings of the response bench (fsel = 0) and the fsel bench (fsel = 1), extracted OTA.
+
+.. figure:: modechange_tt.png
+
+   A 0.3 Vpp, 10 kHz tone through a change of fsel from 1 to 0 (dots) against a run that stays at
+   fsel = 0 (line), and their difference with the 1 mV band shaded: after the change the output
+   settles as the 25 kHz filter's own response does. Transistors, extracted OTA, tt, `make
+   modechange`.
 
 Model
 -----

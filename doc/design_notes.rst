@@ -288,12 +288,15 @@ Stage-2 netlist over the CPU budget
    deck (20 us), run side by side with the old netlist's, took 1.45 and 1.64 times as long (62.9 s
    against 43.3 s and 227.7 s against 138.5 s of analysis time): 12% more iterations and 30 to 47%
    more load time an iteration. A whole teststep run at tt took 1,559 s of CPU beside eleven other
-   runs. Three changes followed. lewsc_clkgen lost two flops and two gated lines (below), 38
+   runs. Two changes followed. lewsc_clkgen lost two flops and two gated lines (below), 38
    transistors. The fsel bench runs its own deck as the model's transistor run, so the separate
-   35 us filter run at fsel = 1 went. teststep measures its step with N = 16 instead of 40, which the
-   two-pole extrapolation of each level allows: with the stage-2 netlist at tt the 40-cycle form read
-   step_error_pct -0.071% (1,559 s of CPU beside eleven runs) and a 24-cycle form +0.030% (820 s
-   beside four), against a limit of 2%. The CPU summary of the CI run is in the README.
+   35 us filter run at fsel = 1 went. A shorter test step was tried and
+   dropped: with the stage-2 netlist at tt the 40-cycle form read step_error_pct -0.071% (1,559 s of
+   CPU beside eleven runs) and a 24-cycle form +0.030% (820 s beside four), but in the CI run of a
+   16-cycle form the step read +2.22% at tt, -1.23% at slow and +5.92% at fast (test_step, within 2%),
+   which points to levels too far from settled for the two-pole extrapolation (not examined
+   further), and each run still took 684 to 767 s beside seven others. teststep keeps N = 40, and runs above 600 s.
+   The CPU summary of the CI run is in the README.
 
 A second bank copy that was not needed
    The first synchroniser took fsel on the rising clock edge, again on the falling edge (fs), then

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, from the requirements and th
 working concrete cases through it (headroom, range, stability and start-up at the worst corner, the
 logic's sequences, the CPU time of the longest run). Only faults shown with a failing case were kept.
 The plan was then fixed, and no limit was eased. A second reading of the plan added case 12, and a
-review of the layout, model and logic plan added cases 13 to 17. Rows R1 to R3 are repairs from the review of the first cut. The
+review of the layout, model and logic plan added cases 13 to 17, and a third review, of the charger
+corner (fsel), added cases 18 to 23. Rows R1 to R3 are repairs from the review of the first cut, and
+R4 and R5 findings made while building the charger corner. The
 fifth column names the bench that covers each case and the figure it prints. The status gives what
 the CI run of commit cb01583 showed with the extracted OTA, unless it names another run, and
 `signoff/pending` lists every case that is still open.
@@ -173,6 +175,66 @@ the CI run of commit cb01583 showed with the extracted OTA, unless it names anot
      - held: the phase slip in tests/faults/lewsc_biquad_phase.patch read agreement_db 6.77 to 7.17 dB
        at tt, slow and fast against 0.0030 to 0.0068 dB without it, and the whole CI run summed
        7,980.6 s of ngspice analysis time in 64 runs, the longest 571.3 s, and 73 s of CPU in the flow (CI run of commit 4b8103e)
+   * - 18
+     - At fsel = 1 the banks are reset to vocm every cycle, so each phase moves the charge of the
+       whole output level: at +-0.3 V differential OTA2 moves 1.2 pC on phi1 (OTA1 0.9 pC) from its
+       4 uA output branch, 300 ns of slewing in a 470 ns phase, for about +0.8% of DC gain at fast.
+     - blocks fsel_dc_gain and fsel_thd
+     - fs raises the output-branch and sink currents of both OTAs by 5/3 through lewsc_bias (the
+       iref master split in two, the lines that must not move held by their own switched legs), and
+       fsel = 0 keeps the currents as measured; the model's settling takes each OTA's slew limit.
+     - fsel (`gain_error_pct`, `fsel_thd_dbc`, `fsel_slew_ns`) at every corner; the 25 kHz rows
+       before and after
+     - {S18}
+   * - 19
+     - A 33-unit bank behind one lewsc_tgate at 9.1 kOhm (slow) has Ron·Cs = 45 ns, 90 ns for its
+       two gates in series, about 3 time constants a phase: +1% DC gain at slow and f0 1 to 1.5% low.
+     - blocks fsel_dc_gain, costs fsel_tester_f0
+     - Every bank plate keeps Ron·Cs within 12 ns at slow: its lewsc_tgate takes 2 fingers for an
+       11-unit left plate, 4 for a 33-unit one, 3 for rf1 (22 units) and 8 for rf2 (66 units).
+     - fsel (`gain_error_pct`, `gain_100k_db`) at slow, fseltest (`tester_f0_error_pct`), the
+       model's `fsel_switch_rc_ns`
+     - {S19}
+   * - 20
+     - The banks add always-on stages (synchroniser, gated lines and their end stages) of 6 to 10 nA
+       each at fast, 100 C, against the power-down goal of 0.5 uA.
+     - blocks the power-down goal
+     - The bank logic was cut to two flops and four gated lines (56 transistors in lewsc_clkgen),
+       each built as the present stages are (static flops with long-channel keepers, reset while en
+       is low); the goal itself belongs to the gated sequencer.
+     - wake at fast (`powerdown_ua`), clkgen (`powerdown_fsel_ua`)
+     - {S20}
+   * - 21
+     - About a hundred more transistors in every whole-filter run take teststep at fast over 600 s,
+       and fsel levels in the dcgain runs add about 1,000 CPU-seconds, for about 10,700 before tools.
+     - breaks the 600 s run and the CPU budget
+     - The fsel rows have decks of their own at three corners (fsel, fseltest), starting at fsel = 1
+       from the precharge; fsel stays out of dcgain and the 25 kHz test step; the fsel deck doubles as the model's
+       transistor run at fsel = 1; lewsc_clkgen was cut by 38 transistors. The netlist grew by 143
+       transistors, not a hundred. Shorter test steps (N = 24 and 16) were run against the 40-cycle
+       form and dropped: N = 16 missed test_step at every corner.
+     - the CPU summary of the clean-clone CI run
+     - {S21}
+   * - 22
+     - A mode change cannot settle in a promised 20 us: with a 10 kHz tone the two settings' states
+       differ by 56 mV, which the 25 kHz poles take about 37 us to bring within 1 mV.
+     - blocks the pin's promise
+     - The pin promises no glitch at a held level and settling as the new setting's own response;
+       fsel_mode_glitch holds the glitch at +0.15 V to 1 mV, both ways, at a clock edge and mid-phase,
+       and the datasheet shows the tone case.
+     - fsel (`glitch_mv`, `glitch1_mv` to `glitch4_mv`) at every corner; `make modechange`
+     - {S22}
+   * - 23
+     - Idle banks parked on vcmi add 26 pF to the 25 pF that vcmi charges during pre, so pre covers
+       2.4 instead of 5 time constants and wake grows from 7 to about 11 us.
+     - costs wake margin
+     - Left plates park on vocm; right plates park on vcmi (kpark), where their reset phase puts
+       them, so that joining and leaving move no charge (R4); the stiff precharge replica of vcmi is
+       sized for the banks' load (1.5 times the resistor's current at fs = 1), and each bank joins on
+       phase 1 from its reset state.
+     - wake at every corner with fsel = 0 (`wake_us`, `vcmi_v`), the fsel deck's start from the
+       precharge at fsel = 1
+     - {S23}
    * - R1
      - CI spent about 12,500 CPU-seconds in simulation (dcgain 23 runs of about 320 s, teststep up to
        1,000 s a run), which is about 105 minutes on a 2-core machine against CI's 120.
@@ -197,4 +259,20 @@ the CI run of commit cb01583 showed with the extracted OTA, unless it names anot
      - The stability bench runs OTA2 again with the atest gate and 10 pF in both phases.
      - stability (`pm_dm_test_deg`, `pm_cm_test_deg`)
      - held: pm_dm_test_deg 90.2 deg or more, pm_cm_test_deg 98.3 deg or more
-
+   * - R4
+     - Both plates of an idle bank parked on vocm, as planned, would move its right plate between
+       vocm (0.6 V) and vcmi (0.35 V) at each change of fsel: 88 units a side, about 3.3 pC a side
+       into vcmi and out of vocm, on lines that the filter's own plates sample.
+     - costs fsel_mode_glitch
+     - Right plates park on vcmi on phase 2 (kpark), the state their reset leaves; the precharge
+       replica carries the parked banks' load at both settings (case 23).
+     - fsel (`glitch_mv`), wake at every corner
+     - {SR4}
+   * - R5
+     - A change of fs steps vbn, and each OTA's common-mode loop takes 6 to 8 periods to move cmg after
+       it, so the outputs' common mode first carries the whole step (0.24 V at fast).
+     - blocks fsel_mode_glitch at fast
+     - Not fixed: a 3 us ramp of the bias switches made it worse (138 mV at fast); resetting each
+       loop's sense node to vbn for one phase at a change of fs is the next fix.
+     - fsel (`glitch_mv`) at fast
+     - {SR5}

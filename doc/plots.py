@@ -1,8 +1,10 @@
 """Datasheet plots of lewsc, drawn from the records that `signoff run` leaves in build/signoff/lewsc.
 
 Generates doc/response_tt.png, doc/dcgain_tt.png, doc/wake_tt.png, doc/teststep_tt.png,
-doc/model_response_tt.png and doc/model_noise_tt.png, all from the runs at the typical corner with the
-extracted OTA. Usage: python3 doc/plots.py [RUN_FOLDER] (default build/signoff/lewsc/spec).
+doc/model_response_tt.png, doc/model_noise_tt.png and doc/fsel_response_tt.png, all from the runs at
+the typical corner with the extracted OTA, and doc/modechange_tt.png from the two runs of
+`make modechange`. Usage: python3 doc/plots.py [RUN_FOLDER [MODECHANGE_FOLDER]] (defaults
+build/signoff/lewsc/spec and build/modechange).
 Needs matplotlib, which only this script uses.
 """
 import os
@@ -23,7 +25,7 @@ from dataclasses import replace  # noqa: E402
 import lewsc_model as model  # noqa: E402
 from measure import clock_instants, crossings, period_averages, sample  # noqa: E402
 from model import filter_gain  # noqa: E402
-from post import OUTPUTS, load, output_samples, response  # noqa: E402
+from post import OUTPUTS, fsel as post_fsel, load, output_samples, response  # noqa: E402
 from tester.lewsc_tester import analyse, modes, project  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -118,33 +120,48 @@ def teststep_plot(folder):
     save(figure, "teststep_tt.png")
 
 
-def model_at(folder):
-    with open(os.path.join(folder, "model_parameters.json")) as file:
+def model_at(folder, name="model_parameters.json"):
+    with open(os.path.join(folder, name)) as file:
         values = json.load(file)
     return model.Biquad(model.Parameters(**{name: tuple(value) if isinstance(value, list) else value
                                             for name, value in values.items()}))
 
 
-def model_response_plot(root):
-    biquad = model_at(os.path.join(root, "model", "tt"))
-    frequencies = np.geomspace(100, 500e3, 300)
-    gains = 20 * np.log10(np.abs(model.transfer(model.linear_system(biquad), "vin", frequencies, 1e6)))
-    tone_gain, tone = filter_gain(os.path.join(root, "model", "tt"))
+FREQUENCIES = np.geomspace(100, 500e3, 300)
+
+
+def model_gains_db(biquad):
+    return 20 * np.log10(np.abs(model.transfer(model.linear_system(biquad), "vin", FREQUENCIES, 1e6)))
+
+
+def response_points(axis, root, label):
+    """The response bench's DC, 25 kHz and 100 kHz readings at tt."""
     bench = response(os.path.join(root, "response", "tt"))
     dc = 20 * np.log10(bench["dc_gain"])
-    figure, axis = plt.subplots(figsize=(7, 3.2))
-    axis.semilogx(frequencies, gains, label="model (block runs at tt)")
-    axis.plot([tone], [20 * np.log10(tone_gain)], "o", label="transistors, model bench")
     axis.plot([10, 25e3, 100e3], [dc, dc + bench["gain_25k_db"], dc + bench["stop_100k_db"]], "s",
-              fillstyle="none", label="transistors, response bench")
+              fillstyle="none", label=label)
+
+
+def finish_gain_plot(figure, axis, title, name, legend_size):
     axis.set_xlim(100, 500e3)
     axis.set_ylim(-50, 3)
     axis.grid(True, which="both", linewidth=0.3)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.legend(fontsize=8)
-    axis.set_title(f"response of the sampled output, model against transistors ({CAPTION})", fontsize=8)
-    save(figure, "model_response_tt.png")
+    axis.legend(fontsize=legend_size)
+    axis.set_title(title, fontsize=8)
+    save(figure, name)
+
+
+def model_response_plot(root):
+    biquad = model_at(os.path.join(root, "model", "tt"))
+    tone_gain, tone = filter_gain(os.path.join(root, "model", "tt"))
+    figure, axis = plt.subplots(figsize=(7, 3.2))
+    axis.semilogx(FREQUENCIES, model_gains_db(biquad), label="model (block runs at tt)")
+    axis.plot([tone], [20 * np.log10(tone_gain)], "o", label="transistors, model bench")
+    response_points(axis, root, "transistors, response bench")
+    finish_gain_plot(figure, axis, f"response of the sampled output, model against transistors ({CAPTION})",
+                     "model_response_tt.png", 8)
 
 
 def model_noise_plot(root):
@@ -167,14 +184,65 @@ def model_noise_plot(root):
     save(figure, "model_noise_tt.png")
 
 
+def fsel_response_plot(root):
+    figure, axis = plt.subplots(figsize=(7, 3.2))
+    settings = ((model_at(os.path.join(root, "model", "tt")), "fsel = 0"),
+                (model_at(os.path.join(root, "fsel", "tt"), "model_parameters_fsel.json"), "fsel = 1"))
+    for biquad, label in settings:
+        axis.semilogx(FREQUENCIES, model_gains_db(biquad), label=f"model, {label}")
+    response_points(axis, root, "transistors, response bench (fsel = 0)")
+    fsel = post_fsel(os.path.join(root, "fsel", "tt"))
+    dc = 20 * np.log10(fsel["dc_gain"])
+    axis.plot([10, 100e3, 400e3], [dc, dc + fsel["gain_100k_db"], dc + fsel["stop_400k_db"]], "o",
+              fillstyle="none", label="transistors, fsel bench (fsel = 1)")
+    finish_gain_plot(figure, axis, f"both corners, model against transistors ({CAPTION})",
+                     "fsel_response_tt.png", 7)
+
+
+def modechange_plot(root):
+    runs = {}
+    for name in ("change", "reference"):
+        folder = os.path.join(root, name, "spec", "modechange", "tt")
+        record, times = load(folder, "modechange", OUTPUTS, ["change"])
+        runs[name] = (output_samples(record, times, 0, record["time"][-1]), times["change"])
+    (instants, change, _), moment = runs["change"]
+    (reference_instants, reference, _), _ = runs["reference"]
+    if len(reference_instants) != len(instants) or np.any(np.abs(reference_instants - instants) > 1e-12):
+        raise SystemExit("modechange: the two runs' clock samples differ")
+    error = change - reference
+    after = instants > moment
+    outside = np.flatnonzero(after & (np.abs(error) > 1e-3))
+    settled = instants[outside[-1] + 1] - moment if len(outside) else 0.0
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
+    top.plot(instants * 1e6, change, ".", markersize=2, label="fsel 1 to 0")
+    top.plot(instants * 1e6, reference, "-", linewidth=0.8, label="fsel = 0 throughout")
+    top.set_ylabel("outp - outn (V)")
+    top.legend(fontsize=7)
+    bottom.plot(instants * 1e6, error * 1e3, ".", markersize=2)
+    bottom.axhspan(-1, 1, alpha=0.15)
+    bottom.set_ylim(-60, 60)
+    bottom.set_ylabel("difference (mV)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.axvline(moment * 1e6, linewidth=0.6, color="k")
+    top.set_title(f"10 kHz tone, 0.3 Vpp, through a change of fsel at {moment * 1e6:g} us: within 1 mV of the "
+                  f"reference {settled * 1e6:.0f} us later (transistors, extracted OTA, tt, make modechange)",
+                  fontsize=7)
+    save(figure, "modechange_tt.png")
+    return settled
+
+
 def main(arguments):
     root = arguments[0] if arguments else os.path.join("build", "signoff", "lewsc", "spec")
+    changes = arguments[1] if len(arguments) > 1 else os.path.join("build", "modechange")
     response_plot(os.path.join(root, "response", "tt"))
     dcgain_plot(os.path.join(root, "dcgain", "tt"))
     wake_plot(os.path.join(root, "wake", "tt"))
     teststep_plot(os.path.join(root, "teststep", "tt"))
     model_response_plot(root)
     model_noise_plot(root)
+    fsel_response_plot(root)
+    print(f"modechange: within 1 mV of the reference {modechange_plot(changes) * 1e6:.1f} us after the change")
 
 
 if __name__ == "__main__":

@@ -128,7 +128,7 @@ phase 2, as the ADC samples them, and benches/post.py turns each record into fig
 | response | wake, DC levels of +-0.15 V for 14 us each, then 0.3 Vpp tones at 25 kHz (14 us plus one period) and 100 kHz (14 us plus two periods); each level and tone is extrapolated to its steady state by a two-pole fit of its samples | dc_gain, gain_25k_db, stop_100k_db (both relative to the DC gain of the same run) |
 | dcgain | shaped steps of +-0.3 V differential, 36 us each, whose remaining ringing is fitted with the filter's known poles; 20 mismatch samples at tt | gain_error_pct |
 | wake | 10 us of power-down with clock and input running, then 30 us after en | wake_us, active_uw, powerdown_ua, pre_cycles, cm_error_mv, vcmi_v, feedthrough_db |
-| teststep | test mode, sequencer in d_cosim with N = 16, three toggles; the step between the second and third half-periods, each extrapolated by a two-pole fit, and the tester procedure on the same two half-periods | step_error_pct, step_v, f0_khz, q, tester_step_v |
+| teststep | test mode, sequencer in d_cosim with N = 40, three toggles; the step between the second and third half-periods, each extrapolated by a two-pole fit, and the tester procedure on the same two half-periods | step_error_pct, step_v, f0_khz, q, tester_step_v |
 | fsel | command (benches/model.py fsel): the fsel deck (benches/fsel.sp, fsel = 1 from the precharge: DC levels of -0.3 and +0.3 V for 11 us each, a held +0.15 V with four fsel toggles, 1 to 0 on a rising clock edge, 0 to 1 mid phase 1, 1 to 0 mid phase 2 and 0 to 1 on a falling edge, then 0.3 Vpp tones at 100 kHz and 400 kHz) beside the model bench's block runs, and the charge model at fsel = 1 | gain_100k_db, stop_400k_db, gain_error_pct, active_uw, glitch_mv (and glitch1_mv to glitch4_mv, one a toggle), fsel_agreement_db, fsel_noise_uvrms, fsel_thd_dbc, the model's f0, Q, slewing and settling at fsel = 1 |
 | fseltest | test mode with fsel = 1 from the precharge, sequencer in d_cosim with N = 16; the tester procedure on the second and third half-periods, two samples after each toggle left out | tester_f0_khz, tester_q, tester_step_v and their errors against the z-domain f0 and Q of the units drawn |
 | stability | each OTA in its filter configuration in both phases, Tian probes, bench DC servos; OTA2 again with the atest gate and 10 pF of the test mode | pm_dm_deg, pm_cm_deg, pm_dm_test_deg, pm_cm_test_deg |
