@@ -399,9 +399,166 @@ lewsc_bias, since at fsel = 1 each phase moves the charge of the whole output le
 The array holds 344 units instead of 168. The fsel = 1 ratios keep OTA1's swing at 1.02 times the
 input (K5 = K6).
 
-{FSEL_TABLE}
+.. list-table:: fsel = 1, extracted OTA, CI run of commit 934c9f2 (rows of signoff/lewsc.toml and their limits)
+   :header-rows: 1
 
-{BEFORE_AFTER}
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - Response at 100 kHz, relative to DC (dB), at least -3.5, at most -2.5
+     - -3.020
+     - -3.028
+     - -3.044
+     - fsel
+   * - Response at 400 kHz, relative to DC (dB), at most -17
+     - -19.539
+     - -19.565
+     - -19.550
+     - fsel
+   * - DC gain error, -0.3 and +0.3 V levels (%), within 0.5
+     - -0.101
+     - -0.113
+     - -0.379
+     - fsel
+   * - Active power (uW), at most 280 at tt
+     - 160.0
+     - 148.4
+     - 172.7
+     - fsel
+   * - Mode glitch at a held +0.15 V (mV), at most 1
+     - 0.450
+     - 0.412
+     - 9.710 (unmet)
+     - fsel
+   * - Tester f0 against 98.68 kHz (%), within 2
+     - -1.903
+     - -1.982
+     - -2.964 (unmet)
+     - fseltest
+   * - Tester Q against 0.694 (%), within 3
+     - +1.955
+     - +1.521
+     - +2.491
+     - fseltest
+   * - Tester step, 40 mV nominal (mV)
+     - 40.19
+     - 40.10
+     - 40.19
+     - fseltest
+   * - Model against transistors at 100 kHz (dB), at most 0.2
+     - 0.0133
+     - 0.0063
+     - 0.0150
+     - fsel
+   * - Output noise, 100 Hz to 100 kHz (uV rms, model), at most 200
+     - 76.3
+     - 69.2
+     - 88.2
+     - fsel
+   * - THD at 0.6 Vpp and 10 kHz (dBc, model, stretch), at most -60
+     - -99.8
+     - -86.8
+     - -83.8
+     - fsel
+   * - Model f0 and Q
+     - 98.63 kHz, 0.692
+     - 98.65 kHz, 0.693
+     - 98.56 kHz, 0.691
+     - fsel
+   * - OTA output-branch source and sink limits at fsel = 1 (uA, block runs)
+     - 6.53, 7.36
+     - 6.42, 7.63
+     - 6.59, 6.61
+     - fsel
+   * - Slewing at the start of a phase at +-0.3 V (ns, model)
+     - 172
+     - 199
+     - 143
+     - fsel
+   * - Largest Ron·Cs of any switched plate at fsel = 1, with the gate's worst resistance over 0.3 to 0.9 V (ns, model)
+     - 9.2
+     - 18.5
+     - 6.2
+     - fsel
+
+fsel_mode_glitch and fsel_tester_f0 are unmet at fast and stand in signoff/pending. At a change of
+fs the OTAs' sink bias steps, and each common-mode loop takes 6 to 8 periods to follow it, so the
+outputs' common mode first carries the step (doc/design_notes.rst); at tt and slow the glitch stays
+below 0.5 mV. The tester reads f0 about 2% low at tt and slow and 3% low at fast, while the 100 kHz
+response of the normal mode is within 0.04 dB of the z-domain value; the test mode's load on outp is
+the suspected cause, not yet shown by a run.
+
+.. list-table:: The 25 kHz corner (fsel = 0) before the banks (CI run of 4b8103e) and with them (CI run of 934c9f2), extracted OTA; the plan allows 0.02 dB, 0.02% and 10%
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt with banks
+     - slow before
+     - slow with banks
+     - fast before
+     - fast with banks
+   * - Response at 25 kHz, relative to DC (dB)
+     - -3.016
+     - -3.017
+     - -3.012
+     - -3.012
+     - -3.022
+     - -3.023
+   * - Response at 100 kHz, relative to DC (dB)
+     - -24.640
+     - -24.640
+     - -24.636
+     - -24.635
+     - -24.643
+     - -24.643
+   * - DC gain error, +-0.3 V steps (%)
+     - -0.142
+     - -0.145
+     - -0.124
+     - -0.123
+     - -0.232
+     - -0.216
+   * - Output noise, 100 Hz to 25 kHz (uV rms, model)
+     - 71.9
+     - 71.8
+     - 64.8
+     - 64.7
+     - 83.8
+     - 83.6
+   * - Test step error (%)
+     - -0.006
+     - -0.002
+     - +0.120
+     - +0.152
+     - -0.047
+     - -0.076
+   * - Wake time (us)
+     - 6.998
+     - 6.998
+     - 6.998
+     - 6.998
+     - 6.998
+     - 6.998
+   * - Active power (uW)
+     - 100.5
+     - 101.5
+     - 93.1
+     - 94.0
+     - 110.3
+     - 111.5
+   * - Power-down current, vdd and dvdd (uA)
+     - 0.202
+     - 0.206
+     - 0.147
+     - 0.149
+     - 1.727
+     - 1.841
+
+The banks' logic adds 0.114 uA of leakage at fast (100 C) in power-down, where its flops are reset
+and its gated lines held low, against the 2 uA row.
 
 .. figure:: fsel_response_tt.png
 
