@@ -148,6 +148,9 @@ Pins and modes
        with its plates swinging between vref and vss in opposite phases on the two sides. The
        sequencer swaps the sides every N clock cycles, and atest carries outp.
 
+fsel selects the corner in every mode (section Charger corner); in test mode at fsel = 1 the step
+is 40 mV peak to peak. fsel is taken on the falling clock edge and acts on the next fall of phi2d.
+
 A typical use is a burst of telemetry: en rises, the output is valid about 7 us later, and en falls
 again after the ADC has its samples. In production the tester sets test_en and N, releases rst_n,
 records atest once per clock, and runs the tester procedure described below.
@@ -563,14 +566,16 @@ and its gated lines held low, against the 2 uA row.
 .. figure:: fsel_response_tt.png
 
    Gain of the sampled output at both settings, tt: the charge model of each setting (lines) and the
-   transistor readings of the response bench (fsel = 0) and the fsel bench (fsel = 1), extracted OTA.
+   transistor readings of the response bench (fsel = 0) and the fsel bench (fsel = 1), extracted OTA,
+   from the records of the CI run of {CI}.
 
 .. figure:: modechange_tt.png
 
    A 0.3 Vpp, 10 kHz tone through a change of fsel from 1 to 0 (dots) against a run that stays at
    fsel = 0 (line), and their difference with the 1 mV band shaded: after the change the output
-   settles as the 25 kHz filter's own response does. Transistors, extracted OTA, tt, `make
-   modechange`.
+   settles as the 25 kHz filter's own response does, within 1 mV of the reference 28 us after the
+   change (the plan's estimate was about 37 us). Transistors, extracted OTA, tt, the two runs of
+   `make modechange` on commit 2741430.
 
 Model
 -----

@@ -202,7 +202,7 @@ Test step over the 600 s limit under load
    the first 20 ns after each clock edge, where the test logic and the injector switch. A shorter
    first half-period (n = 12, then 40) cut the points by 23% but moved the step by -0.019%, away from
    the 130-cycle reference (-0.032% against -0.013%), so it was dropped. A transient tolerance of
-   trtol 10 or 14 changed neither the points nor the figures. signoff now gets four cores at most.
+   trtol 10 or 14 changed neither the points nor the figures. signoff then got four cores at most; at stage 2 it takes every core (charger corner, below).
 
 Layout
 ------
@@ -307,7 +307,10 @@ A second bank copy that was not needed
    same phase 1 as the K1 and K4 banks. fsel is now taken on the falling clock edge (fsel1) and on the
    next fall of phi2d (fs, half a period later, which also switches lewsc_bias), and one pair of
    phase-1 lines serves all four banks. A version that took fsel1 on the rising edge left fsel1 only
-   3.7 ns ahead of the fall of phi2d at slow (clkgen bench), hence the falling edge.
+   3.7 ns ahead of the fall of phi2d at slow (clkgen bench), hence the falling edge. The final
+   generator ran in an own unloaded deck at tt (fs changes 1.3 to 1.6 ns after phi2d falls and
+   about 10 ns before phi1 rises, no short pulse on any bank line but the phase 1 that en cuts); the
+   clkgen bench of `make sweeps` was not run on it.
 
 Idle banks parked on vcmi, not vocm
    The plan parked both plates of an idle bank on vocm. Its right plate then moves from vocm (0.6 V)
@@ -345,6 +348,14 @@ A deck that printed no supply
    The fsel deck wrote `$&vdd` into its times file for the power figure, and ngspice stopped with
    "&vdd: no such variable" after the whole 105 us run, because a .param is not a vector until a
    .csparam copies it. The deck now has `.csparam vdd`.
+
+A mismatch sample that stops with the banks (open)
+   In the first clean-clone CI run with the banks, dcgain's tt sample 8 stopped at 31 us with
+   'timestep too small' at node clk, after the kit resistors' models warned that their voltages ran
+   past vmax, so dc_gain_sigma had 19 values of 20 and failed as unmeasured. The same sample ran
+   through on the netlist before the banks, whose mismatch draw covered another set of devices. The other
+   19 samples give a sigma of 0.046% (at most 0.15%). The row stands in signoff/pending; the solver
+   settings were not changed for one sample, since they set every bench's accuracy and time.
 
 The first clock generator of the banks
    A first cut with 144 added transistors kept the bank state in latches with weak keepers. In the

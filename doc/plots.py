@@ -7,6 +7,7 @@ the typical corner with the extracted OTA, and doc/modechange_tt.png from the tw
 build/signoff/lewsc/spec and build/modechange).
 Needs matplotlib, which only this script uses.
 """
+import glob
 import os
 import sys
 
@@ -202,7 +203,11 @@ def fsel_response_plot(root):
 def modechange_plot(root):
     runs = {}
     for name in ("change", "reference"):
-        folder = os.path.join(root, name, "spec", "modechange", "tt")
+        # signoff names a run with --at after its setting (tt_t_change_100n)
+        folders = sorted(glob.glob(os.path.join(root, name, "spec", "modechange", "tt*")))
+        if len(folders) != 1:
+            raise SystemExit(f"modechange: {len(folders)} run folders of the {name} run, not one")
+        folder = folders[0]
         record, times = load(folder, "modechange", OUTPUTS, ["change"])
         runs[name] = (output_samples(record, times, 0, record["time"][-1]), times["change"])
     (instants, change, _), moment = runs["change"]
@@ -225,9 +230,9 @@ def modechange_plot(root):
     bottom.set_xlabel("time (us)")
     for axis in (top, bottom):
         axis.axvline(moment * 1e6, linewidth=0.6, color="k")
-    top.set_title(f"10 kHz tone, 0.3 Vpp, through a change of fsel at {moment * 1e6:g} us: within 1 mV of the "
-                  f"reference {settled * 1e6:.0f} us later (transistors, extracted OTA, tt, make modechange)",
-                  fontsize=7)
+    top.set_title(f"10 kHz tone, 0.3 Vpp, through a change of fsel from 1 to 0 at {moment * 1e6:g} us: within "
+                  f"1 mV of the reference {settled * 1e6:.0f} us later\n(transistors, extracted OTA, tt, "
+                  "make modechange)", fontsize=7)
     save(figure, "modechange_tt.png")
     return settled
 

@@ -8,7 +8,9 @@ the filter wakes from power-down in a few microseconds: for the first four clock
 its bias lines, vcmi, the CMFB capacitors and both integrators are precharged to their operating
 values, so the loops start settled instead of slewing from the rails. A test mode disconnects the
 input, injects a known charge step from a unit capacitor charged to a tester reference, and routes
-the output to an analog test pin.
+the output to an analog test pin. A second corner for charger telemetry, 100 kHz at the same clock,
+is selected by the fsel pin: capacitor banks join K1, K4, K5 and K6, and the OTAs' currents rise by
+5/3.
 
 ## Block diagram
 
@@ -19,7 +21,7 @@ the output to an analog test pin.
 inp/inn ->| lewsc_test: input mux,      |--> lewsc_biquad ------+--> outp/outn
           | charge injector, atest TG   |    OTA1 -> OTA2            (ADC, 2 pF/side)
           +-----------------------------+      ^        ^
-clk ----> lewsc_clkgen: en sync, phases, delayed phases, complements, pre
+clk ----> lewsc_clkgen: en and fsel sync, phases, delayed phases, complements, pre, bank lines
 en -----> lewsc_bias: iref mirror, cascode lines, vcmi, power-down, precharge
 iref ---> 
 vocm ---> reference of the signal plates and the CMFB
@@ -28,66 +30,83 @@ n[7:0], rst_n, test_en, en -> lewsc_sequencer (SystemVerilog on dvdd) -> polarit
 
 ## Results
 
-All figures below come from one CI run of `.ci/run` on a clean clone of commit 4b8103e with an empty
-HOME, on 2026-12-24 (`signoff run signoff/lewsc_ota.toml` and `signoff run signoff/lewsc.toml`, both
-SIGNOFF PASS). The whole-filter rows simulate lewsc_ota as extracted from its layout, with its wiring
-capacitance, and the other cells from their schematic netlists with junction areas. The worst value
-is the one of the three corners (tt, slow, fast) that lies nearest its limit, or the corner that the
-row names. Model rows come from the charge model, whose parameters come from block runs at the same
-corner on the same netlists.
+All figures below come from one CI run of `.ci/run` on a clean clone of commit {CI} with an empty
+HOME, on 2026-12-25 (`signoff run signoff/lewsc_ota.toml`: SIGNOFF PASS; `signoff run
+signoff/lewsc.toml`: SIGNOFF OPEN, with every failed row in signoff/pending). The whole-filter rows
+simulate lewsc_ota as extracted from its layout, with its wiring capacitance, and the other cells
+(with the charger banks and their logic) from their schematic netlists with junction areas. The
+worst value is the one of the three corners (tt, slow, fast) that lies nearest its limit, or the
+corner that the row names. Model rows come from the charge model, whose parameters come from block
+runs at the same corner on the same netlists. The fsel rows are the project's own (signoff/lewsc.toml).
 
 | Row | Limit | Worst | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| function_typical | -3.0 +- 0.5 dB at 25 kHz | -3.016 dB | tt | extracted OTA | met | CI, 4b8103e |
-| response_25k | -3.0 +- 0.5 dB at 25 kHz | -3.022 dB | fast | extracted OTA | met | CI, 4b8103e |
-| stopband_100k | at most -21 dB | -24.636 dB | slow | extracted OTA | met | CI, 4b8103e |
-| dc_gain | within 0.5% of unity | -0.232% | fast | extracted OTA | met | CI, 4b8103e |
-| dc_gain_sigma | at most 0.15% | 0.051% | tt, 20 samples | extracted OTA | met | CI, 4b8103e |
-| wake_time | at most 20 us | 6.998 us | every corner | extracted OTA | met | CI, 4b8103e |
-| active_power | at most 280 uW | 100.5 uW | tt | extracted OTA | met | CI, 4b8103e |
-| powerdown_current | at most 2 uA | 1.727 uA | fast | extracted OTA, routed sequencer on kit cells | met | CI, 4b8103e |
-| powerdown_fast_low_supply (own row) | at most 2 uA | 1.558 uA | fast at 1.14 V | extracted OTA, routed sequencer on kit cells | met | CI, 4b8103e |
-| test_step | within 2% | +0.120% | slow | extracted OTA | met | CI, 4b8103e |
-| stability_differential | at least 60 deg | 80.2 deg | slow | extracted OTA | met | CI, 4b8103e |
-| stability_common_mode | at least 45 deg | 91.7 deg | fast | extracted OTA | met | CI, 4b8103e |
-| noise_share | at least 60% | 81.5% | fast | extracted OTA | met | CI, 4b8103e |
-| noise_share_drawn (lewsc_ota) | at least 60% | 81.5% | fast | extracted OTA | met | CI, 4b8103e |
-| switch_resistance (stretch) | at most 20 kOhm | 9.10 kOhm | slow | schematic (lewsc_tgate alone) | met | CI, 4b8103e |
-| output_noise | at most 200 uV rms | 83.8 uV | fast | model, an estimate from .noise and kT/C | met | CI, 4b8103e |
-| model_agreement | within 0.2 dB | 0.0068 dB | slow | model against the extracted OTA in the filter | met | CI, 4b8103e |
-| thd (stretch) | at most -60 dBc | -98.9 dBc | fast | model | met | CI, 4b8103e |
-| logic_bench | no failures | 0 | once | Icarus, RTL | met | CI, 4b8103e |
-| logic_reset | no unknown output | 0 | once | Icarus, RTL | met | CI, 4b8103e |
-| logic_setup_slack | at least 0 ns | 8.894 ns | slow Liberty | routed sequencer, OpenSTA with SPEF | met | CI, 4b8103e |
-| logic_hold_slack | at least 0 ns | 0.126 ns | fast Liberty | routed sequencer, OpenSTA with SPEF | met | CI, 4b8103e |
-| logic_route | no violation | 0 | once | routed sequencer | met | CI, 4b8103e |
+| function_typical | -3.0 +- 0.5 dB at 25 kHz | -3.017 dB | tt | extracted OTA | met | CI, {CI} |
+| response_25k | -3.0 +- 0.5 dB at 25 kHz | -3.023 dB | fast | extracted OTA | met | CI, {CI} |
+| stopband_100k | at most -21 dB | -24.635 dB | slow | extracted OTA | met | CI, {CI} |
+| dc_gain | within 0.5% of unity | -0.216% | fast | extracted OTA | met | CI, {CI} |
+| dc_gain_sigma | at most 0.15% | no value: 1 of 20 samples stopped (timestep too small); 0.046% over the other 19 | tt, 20 samples | extracted OTA | open (signoff/pending) | CI, {CI} |
+| wake_time | at most 20 us | 6.998 us | every corner | extracted OTA | met | CI, {CI} |
+| active_power | at most 280 uW | 101.5 uW | tt | extracted OTA | met | CI, {CI} |
+| powerdown_current | at most 2 uA | 1.841 uA | fast | extracted OTA, routed sequencer on kit cells | met | CI, {CI} |
+| powerdown_fast_low_supply (own row) | at most 2 uA | 1.654 uA | fast at 1.14 V | extracted OTA, routed sequencer on kit cells | met | CI, {CI} |
+| test_step | within 2% | +0.152% | slow | extracted OTA | met | CI, {CI} |
+| stability_differential | at least 60 deg | 80.3 deg | slow | extracted OTA | met | CI, {CI} |
+| stability_common_mode | at least 45 deg | 91.7 deg | fast | extracted OTA | met | CI, {CI} |
+| noise_share | at least 60% | 81.5% | fast | extracted OTA | met | CI, {CI} |
+| noise_share_drawn (lewsc_ota) | at least 60% | 81.5% | fast | extracted OTA | met | CI, {CI} |
+| switch_resistance (stretch) | at most 20 kOhm | 9.10 kOhm | slow | schematic (lewsc_tgate alone) | met | CI, {CI} |
+| output_noise | at most 200 uV rms | 83.6 uV | fast | model, an estimate from .noise and kT/C | met | CI, {CI} |
+| model_agreement | within 0.2 dB | 0.0068 dB | slow | model against the extracted OTA in the filter | met | CI, {CI} |
+| thd (stretch) | at most -60 dBc | -98.9 dBc | fast | model | met | CI, {CI} |
+| logic_bench | no failures | 0 | once | Icarus, RTL | met | CI, {CI} |
+| logic_reset | no unknown output | 0 | once | Icarus, RTL | met | CI, {CI} |
+| logic_setup_slack | at least 0 ns | 8.894 ns | slow Liberty | routed sequencer, OpenSTA with SPEF | met | CI, {CI} |
+| logic_hold_slack | at least 0 ns | 0.126 ns | fast Liberty | routed sequencer, OpenSTA with SPEF | met | CI, {CI} |
+| logic_route | no violation | 0 | once | routed sequencer | met | CI, {CI} |
+| fsel_response_100k | -3.0 +- 0.5 dB at 100 kHz, fsel = 1 | -3.044 dB | fast | extracted OTA | met | CI, {CI} |
+| fsel_stopband_400k | at most -17 dB | -19.539 dB | tt | extracted OTA | met | CI, {CI} |
+| fsel_dc_gain | within 0.5% | -0.379% | fast | extracted OTA | met | CI, {CI} |
+| fsel_active_power | at most 280 uW | 160.0 uW | tt | extracted OTA | met | CI, {CI} |
+| fsel_mode_glitch | at most 1 mV | 9.71 mV (0.450 tt, 0.412 slow) | fast | extracted OTA | unmet (signoff/pending) | CI, {CI} |
+| fsel_tester_f0 | within 2% | -2.96% (-1.90 tt, -1.98 slow) | fast | extracted OTA, tester procedure | unmet (signoff/pending) | CI, {CI} |
+| fsel_tester_q | within 3% | +2.49% | fast | extracted OTA, tester procedure | met | CI, {CI} |
+| fsel_model_agreement | at most 0.2 dB | 0.0150 dB | fast | model against the extracted OTA in the filter | met | CI, {CI} |
+| fsel_output_noise | at most 200 uV rms, 100 Hz to 100 kHz | 88.2 uV | fast | model, an estimate from .noise and kT/C | met | CI, {CI} |
+| fsel_thd (stretch) | at most -60 dBc at 10 kHz | -83.8 dBc | fast | model, with slewing | met | CI, {CI} |
+
+With fsel = 0 the 25 kHz figures moved from those of the CI run of 4b8103e (before the banks) by at
+most 0.001 dB in response_25k, 0.016% in dc_gain (-0.232% to -0.216% at fast) and 0.2% in
+output_noise, against the bounds of 0.02 dB, 0.02% and 10%; the datasheet has both runs side by side.
 
 lewsc_ota also passes DRC (no error), LVS (43 devices and 19 ports) and its layout fault in that
 run, and layout/rules.py measures 13.950 um as the largest distance of an N+ area outside a well from a
 substrate tie (LU.b, at most 20 um) and no wide-line spacing below its rule. The four planted faults
 are caught: the layout fault by LVS, a phase slip in lewsc_biquad.spice by model_agreement
-(6.77 to 7.17 dB at the three corners), a shortened resistor in lewsc_bias by noise_share
-(57.0% at tt and 52.2% at fast), and a 7-bit period counter in the sequencer by logic_bench (9584 failures).
-signoff/pending lists no open item.
+(6.77 to 7.10 dB at the three corners), a shortened resistor in lewsc_bias by noise_share
+(52.2% at fast, two corners below 60%), and a 7-bit period counter in the sequencer by logic_bench
+(9584 failures). signoff/pending lists four open items: fsel_mode_glitch and fsel_tester_f0 at
+fast, dc_gain_sigma (one mismatch sample stops), and the CPU budget below.
 
-The CI run took 2461 s of wall time on 8 cores, with signoff on four of them. Summed from its run
-folders by benches/cputime.py, its 64 ngspice runs took 7,980.6 s of analysis time, and the longest
-took 571.3 s (teststep at fast), against the budget of 10,000 CPU-seconds of simulation and tools and
-600 s for one run. dcgain's 23 runs took 3,684 s, teststep 1,608 s, wake 1,049 s (the routed
-sequencer costs about 90 s a run: wake at fast took 119 s without it and 208 s with it, outside CI), response 681 s, the model bench 463 s and the rerun of
-the model fault 425 s. The sequencer's flow took 57.6 s of user and 15.3 s of system CPU (63 s of
-wall time), and the Icarus benches a few seconds, so the whole came to about 8,060 CPU-seconds. The
-same CPU summary ends every CI run. On 2 cores the simulation alone would take about 67 minutes.
-A second clean-clone CI run, of commit a712896 (which adds only the README, the datasheet, the
-review table, a shared table reader in benches/measure.py and the print of signoff/pending in
-.ci/run), gave the same figures in every row and SIGNOFF PASS for both configurations, in 2358 s of
-wall time, with 7,583.2 s of analysis time in 64 runs, the longest 523.5 s (teststep at fast), and
-64.4 s of user and 16.9 s of system CPU in the flow.
+The CI run took {WALL} s of wall time on 8 cores, with signoff on all eight, against 30 minutes.
+Summed from its run folders by benches/cputime.py, its {RUNS} ngspice runs took {CPU} s of analysis
+time, and the longest took {LONGEST} s (teststep at fast), against the budget of 11,000 CPU-seconds
+of simulation and tools and 600 s for one run: the budget is missed by far (ci:cpu_budget in
+signoff/pending). The stage-2 netlist has about 451 transistors against about 308 before the banks, and truncated
+decks run side by side with the old netlist's took 1.45 to 1.64 times as long (doc/design_notes.rst);
+eight runs side by side on this machine also took longer each than the four of earlier CI runs
+(teststep at fast 1,768 s here against 571 s with four cores and the old netlist). The sequencer's
+flow took {FLOW}. The whole CI process used {USER} s of user CPU. A first clean-clone CI run of
+commit 934c9f2, the same design with signoff/pending not yet listing dc_gain_sigma, gave the same
+figures and ended in SIGNOFF FAIL for that row, in 4,468 s of wall time with 29,687.6 s of analysis
+time in 76 runs, the longest 1,767.6 s. Of the changes to shorten the check, the fsel deck doubles
+as the model's transistor run at fsel = 1, lewsc_clkgen was cut by 38 transistors, and shorter
+test steps were run and dropped (N = 16 missed test_step).
 
 The analysis time of one deck varies with the load on the machine. In the CI run of commit 3cd9aef,
 with eight runs side by side, teststep at fast took 618 s, over the 600 s limit, and the whole summed
-7,989.5 s. The same deck took 473 s beside two other runs, so signoff now gets four cores at most
-(doc/design_notes.rst). Earlier runs on this machine varied by up to about 35% for the same decks. A
+7,989.5 s. The same deck took 473 s beside two other runs, so signoff then got four cores at most
+(doc/design_notes.rst); it now takes every core. Earlier runs on this machine varied by up to about 35% for the same decks. A
 clean-clone CI run of commit 2ffd38c failed once, because dcgain sample 7 stopped with 'timestep too
 small' at a clock edge after Magic had written the extracted capacitors in another order. The
 extraction step now sorts them, so every build writes the same netlist.
