@@ -295,8 +295,8 @@ Stage-2 netlist over the CPU budget
    CPU beside eleven runs) and a 24-cycle form +0.030% (820 s beside four), but in the CI run of a
    16-cycle form the step read +2.22% at tt, -1.23% at slow and +5.92% at fast (test_step, within 2%),
    which points to levels too far from settled for the two-pole extrapolation (not examined
-   further), and each run still took 684 to 767 s beside seven others. teststep keeps N = 40, and runs above 600 s.
-   The CPU summary of the CI run is in the README.
+   further), and each run still took 684 to 767 s beside seven others. teststep keeps N = 40 and
+   runs above 600 s. The CPU summary of the CI run is in the README.
 
 A second bank copy that was not needed
    The first synchroniser took fsel on the rising clock edge, again on the falling edge (fs), then
@@ -333,7 +333,8 @@ A bias step that the common-mode loops could not follow (open)
    carries the whole change of vbn. A first fix fed the bias switches ramps of about 3 us from weak
    long-channel inverters into 1.2 pF: the half-open gate switches of the current compensation then
    sent vcmi and vbnc astray, the common mode fell to 0.05 V and the glitch read 138 mV at fast, so
-   the step was kept. The next fix is to reset each loop's sense node to vbn for one phase at a
+   the step was kept. With fs moved into the gap before phase 1 (the bank copy above) the CI run
+   read 9.71 mV at fast, 0.450 mV at tt and 0.412 mV at slow. The next fix is to reset each loop's sense node to vbn for one phase at a
    change of fs, which needs a pulse line from lewsc_clkgen and two gates; it is not built, and the
    row stays in signoff/pending.
 
@@ -349,12 +350,21 @@ A deck that printed no supply
    "&vdd: no such variable" after the whole 105 us run, because a .param is not a vector until a
    .csparam copies it. The deck now has `.csparam vdd`.
 
+The tester's load at the 100 kHz corner (open)
+   At fsel = 1 the tester procedure read f0 1.9% low at tt and slow and 3.0% low at fast
+   (fsel_tester_f0, within 2%), while the normal mode's response at 100 kHz stayed within 0.04 dB of
+   the z-domain value. The fast test record of the CI run, rerun with 0.1 pF on atest instead of the
+   tester's 10 pF, read f0 -0.27% and Q -0.18%: OTA2 charges the tester's load through the atest gate
+   in every phase, which at the 100 kHz corner slows the sampled poles. A test-mode buffer, or more
+   OTA2 current in test mode at fsel = 1, is the fix; neither is built, and the row stays in
+   signoff/pending.
+
 A mismatch sample that stops with the banks (open)
    In the first clean-clone CI run with the banks, dcgain's tt sample 8 stopped at 31 us with
    'timestep too small' at node clk, after the kit resistors' models warned that their voltages ran
    past vmax, so dc_gain_sigma had 19 values of 20 and failed as unmeasured. The same sample ran
-   through on the netlist before the banks, whose mismatch draw covered another set of devices. The other
-   19 samples give a sigma of 0.046% (at most 0.15%). The row stands in signoff/pending; the solver
+   through on the netlist before the banks, whose mismatch draw covered another set of devices.
+   The other 19 samples give a sigma of 0.046% (at most 0.15%). The row stands in signoff/pending; the solver
    settings were not changed for one sample, since they set every bench's accuracy and time.
 
 The first clock generator of the banks

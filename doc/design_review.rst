@@ -194,7 +194,7 @@ the CI run of commit cb01583 showed with the extracted OTA, unless it names anot
        11-unit left plate, 4 for a 33-unit one, 3 for rf1 (22 units) and 8 for rf2 (66 units).
      - fsel (`gain_error_pct`, `gain_100k_db`) at slow, fseltest (`tester_f0_error_pct`), the
        model's `fsel_switch_rc_ns`
-     - held: fsel_dc_gain -0.113% and fsel_response_100k -3.028 dB at slow; fsel_tester_f0 -1.98% at slow but -2.96% at fast, open in signoff/pending (CI run of {CI})
+     - held: fsel_dc_gain -0.113% and fsel_response_100k -3.028 dB at slow; fsel_tester_f0 -1.98% at slow but -2.96% at fast, open in signoff/pending: the tester's 10 pF on atest is the cause (f0 -0.27% with 0.1 pF, own rerun of the fast record), not the banks' settling (CI run of {CI})
    * - 20
      - The banks add always-on stages (synchroniser, gated lines and their end stages) of 6 to 10 nA
        each at fast, 100 C, against the power-down goal of 0.5 uA.
