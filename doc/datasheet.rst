@@ -568,7 +568,7 @@ and its gated lines held low, against the 2 uA row.
 
    Gain of the sampled output at both settings, tt: the charge model of each setting (lines) and the
    transistor readings of the response bench (fsel = 0) and the fsel bench (fsel = 1), extracted OTA,
-   from the records of the CI run of {CI}.
+   from the records of the CI run of 2741430.
 
 .. figure:: modechange_tt.png
 

@@ -185,7 +185,7 @@ the CI run of commit cb01583 showed with the extracted OTA, unless it names anot
        fsel = 0 keeps the currents as measured; the model's settling takes each OTA's slew limit.
      - fsel (`gain_error_pct`, `fsel_thd_dbc`, `fsel_slew_ns`) at every corner; the 25 kHz rows
        before and after
-     - held: fsel_dc_gain -0.101%, -0.113% and -0.379% at tt, slow and fast (within 0.5%), fsel_thd -83.8 dBc or better, slewing 143 to 199 ns at +-0.3 V in the model; the 25 kHz figures moved by at most 0.001 dB and 0.016% (CI run of {CI})
+     - held: fsel_dc_gain -0.101%, -0.113% and -0.379% at tt, slow and fast (within 0.5%), fsel_thd -83.8 dBc or better, slewing 143 to 199 ns at +-0.3 V in the model; the 25 kHz figures moved by at most 0.001 dB and 0.016% (CI run of 2741430)
    * - 19
      - A 33-unit bank behind one lewsc_tgate at 9.1 kOhm (slow) has Ron·Cs = 45 ns, 90 ns for its
        two gates in series, about 3 time constants a phase: +1% DC gain at slow and f0 1 to 1.5% low.
@@ -194,7 +194,7 @@ the CI run of commit cb01583 showed with the extracted OTA, unless it names anot
        11-unit left plate, 4 for a 33-unit one, 3 for rf1 (22 units) and 8 for rf2 (66 units).
      - fsel (`gain_error_pct`, `gain_100k_db`) at slow, fseltest (`tester_f0_error_pct`), the
        model's `fsel_switch_rc_ns`
-     - held: fsel_dc_gain -0.113% and fsel_response_100k -3.028 dB at slow; fsel_tester_f0 -1.98% at slow but -2.96% at fast, open in signoff/pending: the tester's 10 pF on atest is the cause (f0 -0.27% with 0.1 pF, own rerun of the fast record), not the banks' settling (CI run of {CI})
+     - held: fsel_dc_gain -0.113% and fsel_response_100k -3.028 dB at slow; fsel_tester_f0 -1.98% at slow but -2.96% at fast, open in signoff/pending: the tester's 10 pF on atest is the cause (f0 -0.27% with 0.1 pF, own rerun of the fast record), not the banks' settling (CI run of 2741430)
    * - 20
      - The banks add always-on stages (synchroniser, gated lines and their end stages) of 6 to 10 nA
        each at fast, 100 C, against the power-down goal of 0.5 uA.
@@ -203,7 +203,7 @@ the CI run of commit cb01583 showed with the extracted OTA, unless it names anot
        each built as the present stages are (static flops with long-channel keepers, reset while en
        is low); the goal itself belongs to the gated sequencer.
      - wake at fast (`powerdown_ua`), clkgen (`powerdown_fsel_ua`)
-     - powerdown_ua 1.841 uA at fast against 1.727 uA before the banks (0.114 uA more, the 2 uA row held); the 0.5 uA goal belongs to the gated sequencer, not built here (CI run of {CI})
+     - powerdown_ua 1.841 uA at fast against 1.727 uA before the banks (0.114 uA more, the 2 uA row held); the 0.5 uA goal belongs to the gated sequencer, not built here (CI run of 2741430)
    * - 21
      - About a hundred more transistors in every whole-filter run take teststep at fast over 600 s,
        and fsel levels in the dcgain runs add about 1,000 CPU-seconds, for about 10,700 before tools.
@@ -214,7 +214,7 @@ the CI run of commit cb01583 showed with the extracted OTA, unless it names anot
        transistors, not a hundred. Shorter test steps (N = 24 and 16) were run against the 40-cycle
        form and dropped: N = 16 missed test_step at every corner.
      - the CPU summary of the clean-clone CI run
-     - open: the CI run of {CI} summed {CPU} s of analysis time in {RUNS} runs, the longest {LONGEST} s, in {WALL} s of wall time (ci:cpu_budget in signoff/pending)
+     - open: the CI run of 2741430 summed 27,879.3 s of analysis time in 76 runs, the longest 1,732.6 s, in 4,115 s of wall time (ci:cpu_budget in signoff/pending)
    * - 22
      - A mode change cannot settle in a promised 20 us: with a 10 kHz tone the two settings' states
        differ by 56 mV, which the 25 kHz poles take about 37 us to bring within 1 mV.
@@ -234,7 +234,7 @@ the CI run of commit cb01583 showed with the extracted OTA, unless it names anot
        phase 1 from its reset state.
      - wake at every corner with fsel = 0 (`wake_us`, `vcmi_v`), the fsel deck's start from the
        precharge at fsel = 1
-     - held: wake_us 6.998 us at every corner with fsel = 0, vcmi 0.349, 0.373 and 0.321 V at tt, slow and fast; the fsel deck's levels from the precharge read fsel_dc_gain within 0.38% (CI run of {CI})
+     - held: wake_us 6.998 us at every corner with fsel = 0, vcmi 0.349, 0.373 and 0.321 V at tt, slow and fast; the fsel deck's levels from the precharge read fsel_dc_gain within 0.38% (CI run of 2741430)
    * - R1
      - CI spent about 12,500 CPU-seconds in simulation (dcgain 23 runs of about 320 s, teststep up to
        1,000 s a run), which is about 105 minutes on a 2-core machine against CI's 120.
@@ -267,7 +267,7 @@ the CI run of commit cb01583 showed with the extracted OTA, unless it names anot
      - Right plates park on vcmi on phase 2 (kpark), the state their reset leaves; the precharge
        replica carries the parked banks' load at both settings (case 23).
      - fsel (`glitch_mv`), wake at every corner
-     - held: fsel_mode_glitch 0.450 mV at tt and 0.412 mV at slow (fast: R5); wake as case 23 (CI run of {CI})
+     - held: fsel_mode_glitch 0.450 mV at tt and 0.412 mV at slow (fast: R5); wake as case 23 (CI run of 2741430)
    * - R5
      - A change of fs steps vbn, and each OTA's common-mode loop takes 6 to 8 periods to move cmg after
        it, so the outputs' common mode first carries the whole step (0.24 V at fast).
@@ -275,4 +275,4 @@ the CI run of commit cb01583 showed with the extracted OTA, unless it names anot
      - Not fixed: a 3 us ramp of the bias switches made it worse (138 mV at fast); resetting each
        loop's sense node to vbn for one phase at a change of fs is the next fix.
      - fsel (`glitch_mv`) at fast
-     - open: 9.71 mV at fast (CI run of {CI}); 16.2 mV with the step at the start of phase 2 and 138 mV with the ramp, both in own runs of the fsel deck at fast
+     - open: 9.71 mV at fast (CI run of 2741430); 16.2 mV with the step at the start of phase 2 and 138 mV with the ramp, both in own runs of the fsel deck at fast

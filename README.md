@@ -30,7 +30,7 @@ n[7:0], rst_n, test_en, en -> lewsc_sequencer (SystemVerilog on dvdd) -> polarit
 
 ## Results
 
-All figures below come from one CI run of `.ci/run` on a clean clone of commit {CI} with an empty
+All figures below come from one CI run of `.ci/run` on a clean clone of commit 2741430 with an empty
 HOME, on 2026-12-25 (`signoff run signoff/lewsc_ota.toml`: SIGNOFF PASS; `signoff run
 signoff/lewsc.toml`: SIGNOFF OPEN, with every failed row in signoff/pending). The whole-filter rows
 simulate lewsc_ota as extracted from its layout, with its wiring capacitance, and the other cells
@@ -41,39 +41,39 @@ runs at the same corner on the same netlists. The fsel rows are the project's ow
 
 | Row | Limit | Worst | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| function_typical | -3.0 +- 0.5 dB at 25 kHz | -3.017 dB | tt | extracted OTA | met | CI, {CI} |
-| response_25k | -3.0 +- 0.5 dB at 25 kHz | -3.023 dB | fast | extracted OTA | met | CI, {CI} |
-| stopband_100k | at most -21 dB | -24.635 dB | slow | extracted OTA | met | CI, {CI} |
-| dc_gain | within 0.5% of unity | -0.216% | fast | extracted OTA | met | CI, {CI} |
-| dc_gain_sigma | at most 0.15% | no value: 1 of 20 samples stopped (timestep too small); 0.046% over the other 19 | tt, 20 samples | extracted OTA | open (signoff/pending) | CI, {CI} |
-| wake_time | at most 20 us | 6.998 us | every corner | extracted OTA | met | CI, {CI} |
-| active_power | at most 280 uW | 101.5 uW | tt | extracted OTA | met | CI, {CI} |
-| powerdown_current | at most 2 uA | 1.841 uA | fast | extracted OTA, routed sequencer on kit cells | met | CI, {CI} |
-| powerdown_fast_low_supply (own row) | at most 2 uA | 1.654 uA | fast at 1.14 V | extracted OTA, routed sequencer on kit cells | met | CI, {CI} |
-| test_step | within 2% | +0.152% | slow | extracted OTA | met | CI, {CI} |
-| stability_differential | at least 60 deg | 80.3 deg | slow | extracted OTA | met | CI, {CI} |
-| stability_common_mode | at least 45 deg | 91.7 deg | fast | extracted OTA | met | CI, {CI} |
-| noise_share | at least 60% | 81.5% | fast | extracted OTA | met | CI, {CI} |
-| noise_share_drawn (lewsc_ota) | at least 60% | 81.5% | fast | extracted OTA | met | CI, {CI} |
-| switch_resistance (stretch) | at most 20 kOhm | 9.10 kOhm | slow | schematic (lewsc_tgate alone) | met | CI, {CI} |
-| output_noise | at most 200 uV rms | 83.6 uV | fast | model, an estimate from .noise and kT/C | met | CI, {CI} |
-| model_agreement | within 0.2 dB | 0.0068 dB | slow | model against the extracted OTA in the filter | met | CI, {CI} |
-| thd (stretch) | at most -60 dBc | -98.9 dBc | fast | model | met | CI, {CI} |
-| logic_bench | no failures | 0 | once | Icarus, RTL | met | CI, {CI} |
-| logic_reset | no unknown output | 0 | once | Icarus, RTL | met | CI, {CI} |
-| logic_setup_slack | at least 0 ns | 8.894 ns | slow Liberty | routed sequencer, OpenSTA with SPEF | met | CI, {CI} |
-| logic_hold_slack | at least 0 ns | 0.126 ns | fast Liberty | routed sequencer, OpenSTA with SPEF | met | CI, {CI} |
-| logic_route | no violation | 0 | once | routed sequencer | met | CI, {CI} |
-| fsel_response_100k | -3.0 +- 0.5 dB at 100 kHz, fsel = 1 | -3.044 dB | fast | extracted OTA | met | CI, {CI} |
-| fsel_stopband_400k | at most -17 dB | -19.539 dB | tt | extracted OTA | met | CI, {CI} |
-| fsel_dc_gain | within 0.5% | -0.379% | fast | extracted OTA | met | CI, {CI} |
-| fsel_active_power | at most 280 uW | 160.0 uW | tt | extracted OTA | met | CI, {CI} |
-| fsel_mode_glitch | at most 1 mV | 9.71 mV (0.450 tt, 0.412 slow) | fast | extracted OTA | unmet (signoff/pending) | CI, {CI} |
-| fsel_tester_f0 | within 2% | -2.96% (-1.90 tt, -1.98 slow) | fast | extracted OTA, tester procedure | unmet (signoff/pending) | CI, {CI} |
-| fsel_tester_q | within 3% | +2.49% | fast | extracted OTA, tester procedure | met | CI, {CI} |
-| fsel_model_agreement | at most 0.2 dB | 0.0150 dB | fast | model against the extracted OTA in the filter | met | CI, {CI} |
-| fsel_output_noise | at most 200 uV rms, 100 Hz to 100 kHz | 88.2 uV | fast | model, an estimate from .noise and kT/C | met | CI, {CI} |
-| fsel_thd (stretch) | at most -60 dBc at 10 kHz | -83.8 dBc | fast | model, with slewing | met | CI, {CI} |
+| function_typical | -3.0 +- 0.5 dB at 25 kHz | -3.017 dB | tt | extracted OTA | met | CI, 2741430 |
+| response_25k | -3.0 +- 0.5 dB at 25 kHz | -3.023 dB | fast | extracted OTA | met | CI, 2741430 |
+| stopband_100k | at most -21 dB | -24.635 dB | slow | extracted OTA | met | CI, 2741430 |
+| dc_gain | within 0.5% of unity | -0.216% | fast | extracted OTA | met | CI, 2741430 |
+| dc_gain_sigma | at most 0.15% | no value: 1 of 20 samples stopped (timestep too small); 0.046% over the other 19 | tt, 20 samples | extracted OTA | open (signoff/pending) | CI, 2741430 |
+| wake_time | at most 20 us | 6.998 us | every corner | extracted OTA | met | CI, 2741430 |
+| active_power | at most 280 uW | 101.5 uW | tt | extracted OTA | met | CI, 2741430 |
+| powerdown_current | at most 2 uA | 1.841 uA | fast | extracted OTA, routed sequencer on kit cells | met | CI, 2741430 |
+| powerdown_fast_low_supply (own row) | at most 2 uA | 1.654 uA | fast at 1.14 V | extracted OTA, routed sequencer on kit cells | met | CI, 2741430 |
+| test_step | within 2% | +0.152% | slow | extracted OTA | met | CI, 2741430 |
+| stability_differential | at least 60 deg | 80.3 deg | slow | extracted OTA | met | CI, 2741430 |
+| stability_common_mode | at least 45 deg | 91.7 deg | fast | extracted OTA | met | CI, 2741430 |
+| noise_share | at least 60% | 81.5% | fast | extracted OTA | met | CI, 2741430 |
+| noise_share_drawn (lewsc_ota) | at least 60% | 81.5% | fast | extracted OTA | met | CI, 2741430 |
+| switch_resistance (stretch) | at most 20 kOhm | 9.10 kOhm | slow | schematic (lewsc_tgate alone) | met | CI, 2741430 |
+| output_noise | at most 200 uV rms | 83.6 uV | fast | model, an estimate from .noise and kT/C | met | CI, 2741430 |
+| model_agreement | within 0.2 dB | 0.0068 dB | slow | model against the extracted OTA in the filter | met | CI, 2741430 |
+| thd (stretch) | at most -60 dBc | -98.9 dBc | fast | model | met | CI, 2741430 |
+| logic_bench | no failures | 0 | once | Icarus, RTL | met | CI, 2741430 |
+| logic_reset | no unknown output | 0 | once | Icarus, RTL | met | CI, 2741430 |
+| logic_setup_slack | at least 0 ns | 8.894 ns | slow Liberty | routed sequencer, OpenSTA with SPEF | met | CI, 2741430 |
+| logic_hold_slack | at least 0 ns | 0.126 ns | fast Liberty | routed sequencer, OpenSTA with SPEF | met | CI, 2741430 |
+| logic_route | no violation | 0 | once | routed sequencer | met | CI, 2741430 |
+| fsel_response_100k | -3.0 +- 0.5 dB at 100 kHz, fsel = 1 | -3.044 dB | fast | extracted OTA | met | CI, 2741430 |
+| fsel_stopband_400k | at most -17 dB | -19.539 dB | tt | extracted OTA | met | CI, 2741430 |
+| fsel_dc_gain | within 0.5% | -0.379% | fast | extracted OTA | met | CI, 2741430 |
+| fsel_active_power | at most 280 uW | 160.0 uW | tt | extracted OTA | met | CI, 2741430 |
+| fsel_mode_glitch | at most 1 mV | 9.71 mV (0.450 tt, 0.412 slow) | fast | extracted OTA | unmet (signoff/pending) | CI, 2741430 |
+| fsel_tester_f0 | within 2% | -2.96% (-1.90 tt, -1.98 slow) | fast | extracted OTA, tester procedure | unmet (signoff/pending) | CI, 2741430 |
+| fsel_tester_q | within 3% | +2.49% | fast | extracted OTA, tester procedure | met | CI, 2741430 |
+| fsel_model_agreement | at most 0.2 dB | 0.0150 dB | fast | model against the extracted OTA in the filter | met | CI, 2741430 |
+| fsel_output_noise | at most 200 uV rms, 100 Hz to 100 kHz | 88.2 uV | fast | model, an estimate from .noise and kT/C | met | CI, 2741430 |
+| fsel_thd (stretch) | at most -60 dBc at 10 kHz | -83.8 dBc | fast | model, with slewing | met | CI, 2741430 |
 
 With fsel = 0 the 25 kHz figures moved from those of the CI run of 4b8103e (before the banks) by at
 most 0.001 dB in response_25k, 0.016% in dc_gain (-0.232% to -0.216% at fast) and 0.2% in
@@ -88,20 +88,24 @@ are caught: the layout fault by LVS, a phase slip in lewsc_biquad.spice by model
 (9584 failures). signoff/pending lists four open items: fsel_mode_glitch and fsel_tester_f0 at
 fast, dc_gain_sigma (one mismatch sample stops), and the CPU budget below.
 
-The CI run took {WALL} s of wall time on 8 cores, with signoff on all eight, against 30 minutes.
-Summed from its run folders by benches/cputime.py, its {RUNS} ngspice runs took {CPU} s of analysis
-time, and the longest took {LONGEST} s (teststep at fast), against the budget of 11,000 CPU-seconds
-of simulation and tools and 600 s for one run: the budget is missed by far (ci:cpu_budget in
-signoff/pending). The stage-2 netlist has about 451 transistors against about 308 before the banks, and truncated
-decks run side by side with the old netlist's took 1.45 to 1.64 times as long (doc/design_notes.rst);
-eight runs side by side on this machine also took longer each than the four of earlier CI runs
-(teststep at fast 1,768 s here against 571 s with four cores and the old netlist). The sequencer's
-flow took {FLOW}. The whole CI process used {USER} s of user CPU. A first clean-clone CI run of
-commit 934c9f2, the same design with signoff/pending not yet listing dc_gain_sigma, gave the same
-figures and ended in SIGNOFF FAIL for that row, in 4,468 s of wall time with 29,687.6 s of analysis
-time in 76 runs, the longest 1,767.6 s. Of the changes to shorten the check, the fsel deck doubles
-as the model's transistor run at fsel = 1, lewsc_clkgen was cut by 38 transistors, and shorter
-test steps were run and dropped (N = 16 missed test_step).
+The CI run took 4,115 s of wall time on 8 cores, with signoff on all eight, against 30 minutes.
+Summed from its run folders by benches/cputime.py, its 76 ngspice runs took 27,879.3 s of analysis
+time, and the longest took 1,732.6 s (teststep at fast), against the budget of 11,000 CPU-seconds of
+simulation and tools and 600 s for one run: the budget is missed by far (ci:cpu_budget in
+signoff/pending). The stage-2 netlist has about 451 transistors against about 308 before the banks,
+and truncated decks run side by side with the old netlist's took 1.45 to 1.64 times as long
+(doc/design_notes.rst). With eight runs side by side, and the model and fsel benches' block runs
+beside their filter runs, each run took longer again: teststep at fast took 1,733 s against 571 s in
+the CI run of 4b8103e (four cores, the old netlist), more than the netlist's factor alone. The
+sequencer's flow took 122.0 s of user and 22.5 s of system CPU (119.8 s of wall time), and the whole
+CI process used 25,697 s of user CPU. For its first 20 minutes the machine also ran the two runs of
+`make modechange` and one own rerun of the fseltest record, which lengthened the analysis times of
+that part of the run. A first clean-clone CI run of commit 934c9f2, the same design with
+signoff/pending not yet listing dc_gain_sigma, gave the same figure in every row and ended in
+SIGNOFF FAIL for that row, in 4,468 s of wall time with 29,687.6 s of analysis time in 76 runs, the
+longest 1,767.6 s. Of the changes to shorten the check, the fsel deck doubles as the model's
+transistor run at fsel = 1 and lewsc_clkgen was cut by 38 transistors; shorter test steps were run
+and dropped (N = 16 missed test_step).
 
 The analysis time of one deck varies with the load on the machine. In the CI run of commit 3cd9aef,
 with eight runs side by side, teststep at fast took 618 s, over the 600 s limit, and the whole summed
