@@ -43,12 +43,12 @@ def output_samples(record, times, start, stop):
     return instants, outp - outn, (outp + outn) / 2
 
 
-def dc_gains(record, times, prefix):
+def dc_gains(record, times, prefix, fit_delay=FIT_DELAY):
     """DC gain from the extrapolated levels, and from the last samples where they waited long."""
     segments = []
     for level in ("high", "low"):
         start, stop = times[f"{prefix}{level}_from"], times[f"{prefix}{level}_to"]
-        segments.append(output_samples(record, times, start + FIT_DELAY, stop)[1])
+        segments.append(output_samples(record, times, start + fit_delay, stop)[1])
     high, low = settled_levels(segments)
     step = times[prefix + "step"]
     waited = min(times[prefix + "high_to"] - times[prefix + "high_from"],
@@ -174,6 +174,11 @@ def test_record(folder, bench):
     return record, times, toggles
 
 
+def expected_step(times):
+    """Peak-to-peak test step that the unit capacitor, K4 and the reference set."""
+    return 2 * times["cu_units"] / times["k4_units"] * times["vref"]
+
+
 def tester_reading(record, times, toggles, skip):
     """The tester procedure on the two half-periods between the first three toggles."""
     period, cycles = times["clock_period"], times["ncycles"]
@@ -200,7 +205,7 @@ def teststep(folder):
     levels = settled_levels(segments)
     lasts = [segment[-1] for segment in segments]
 
-    expected = 2 * times["cu_units"] / times["k4_units"] * times["vref"]
+    expected = expected_step(times)
     step = abs(levels[1] - levels[0])
     figures = {"step_v": step, "step_error_pct": 100 * (step - expected) / expected}
     # toggles come from interpolated crossings, so a 130-cycle half-period may read a little short
@@ -262,13 +267,9 @@ def fsel(folder):
     record, times = load(folder, "fsel", [*OUTPUTS, "i_supply"], keys)
     time, period = record["time"], times["clock_period"]
 
-    # DC gain from the two levels, both fitted with one pair of poles
-    segments = []
-    for level in ("high", "low"):
-        start, stop = times[f"dc_{level}_from"], times[f"dc_{level}_to"]
-        segments.append(output_samples(record, times, start + FSEL_FIT_DELAY, stop)[1])
-    high, low = settled_levels(segments)
-    gain = (high - low) / times["dc_step"]
+    # DC gain from the two levels, both fitted with one pair of poles; they wait too briefly for a
+    # plain reading
+    gain, _ = dc_gains(record, times, "dc_", FSEL_FIT_DELAY)
     figures = {"dc_gain": gain, "gain_error_pct": (gain - 1) * 100}
 
     # tones against that gain; the first tone's own gain is also kept for the model's agreement
@@ -306,14 +307,15 @@ def fseltest(folder):
     record, times, toggles = test_record(folder, "fseltest")
     result = tester_reading(record, times, toggles, skip=FSEL_TESTER_SKIP)
     _, f0_hz, q = drawn_poles(1)
-    expected = 2 * times["cu_units"] / times["k4_units"] * times["vref"]
+    expected = expected_step(times)
     return {"tester_f0_khz": result.f0_khz, "tester_q": result.q, "tester_step_v": result.step_v,
             "tester_f0_error_pct": 100 * (result.f0_khz * 1e3 / f0_hz - 1),
             "tester_q_error_pct": 100 * (result.q / q - 1),
             "tester_step_error_pct": 100 * (result.step_v / expected - 1)}
 
-BENCHES = {"response": response, "dcgain": dcgain, "wake": wake, "teststep": teststep, "otanoise": otanoise, "fsel": fsel,
-           "fseltest": fseltest}
+
+BENCHES = {"response": response, "dcgain": dcgain, "wake": wake, "teststep": teststep, "otanoise": otanoise,
+           "fsel": fsel, "fseltest": fseltest}
 
 
 def main(arguments):
