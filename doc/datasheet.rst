@@ -114,9 +114,13 @@ Pins and modes
      - outp through a transmission gate in test mode, 10 pF tester load
    * - fsel
      - in
-     - 0 selects the 25 kHz corner, 1 the 100 kHz corner, both at 1 MHz. It may change at any time
-       without a glitch. With a signal present the output then settles as the new setting's own
-       response does (about 40 us to 1 mV after a change to the 25 kHz corner)
+     - 0 selects the 25 kHz corner, 1 the 100 kHz corner, both at 1 MHz. A change of fsel steps the
+       OTAs' sink bias, so both outputs' common mode moves by some tenths of a volt for 6 to 8 clock
+       periods (0.18 to 0.24 V at fast in an own run of the fsel deck, extracted OTA, with the bias
+       step then at the start of phase 2; doc/design_notes.rst), and the differential output by up
+       to 9.71 mV at fast (fsel_mode_glitch, at most 1 mV, unmet; CI run of 2741430). With a signal
+       present the output then settles as the new setting's own response does (about 40 us to 1 mV
+       after a change to the 25 kHz corner)
 
 .. list-table::
    :header-rows: 1
@@ -488,11 +492,13 @@ input (K5 = K6).
 
 fsel_mode_glitch and fsel_tester_f0 are unmet at fast and stand in signoff/pending. At a change of
 fs the OTAs' sink bias steps, and each common-mode loop takes 6 to 8 periods to follow it, so the
-outputs' common mode first carries the step (doc/design_notes.rst); at tt and slow the glitch stays
-below 0.5 mV. The tester reads f0 about 2% low at tt and slow and 3% low at fast,
-while the 100 kHz response of the normal mode is within 0.04 dB of the z-domain value: the fast
-record rerun with 0.1 pF on atest instead of the tester's 10 pF reads f0 -0.27% and Q -0.18%, so the
-tester's load on outp through the atest gate slows the sampled poles at this corner.
+outputs' common mode first carries the step (doc/design_notes.rst). The table's glitch figures are
+the largest departures at the fsel deck's four toggles at a held +0.15 V (the first 18 us into the
+held level, the others 5.5 to 8.25 us apart) and hold for those toggles only. The tester reads f0
+about 2% low at tt and slow and 3% low at fast, while the 100 kHz response of the normal mode is
+within 0.04 dB of the z-domain value: the fast record rerun with 0.1 pF on atest instead of the
+tester's 10 pF reads f0 -0.27% and Q -0.18%, so the tester's load on outp through the atest gate
+slows the sampled poles at this corner.
 
 .. list-table:: The 25 kHz corner (fsel = 0) before the banks (CI run of 4b8103e) and with them (CI run of 934c9f2), extracted OTA; the plan allows 0.02 dB, 0.02% and 10%
    :header-rows: 1

@@ -135,7 +135,7 @@ the layout, the crossings, the mismatch runs and the main curves are in doc/data
 | rst_n | in | sequencer reset, active low |
 | vref | in | test reference, 0.3 V |
 | atest | out | outp through a transmission gate in test mode, 10 pF tester load |
-| fsel | in | 0 selects the 25 kHz corner, 1 the 100 kHz corner for charger telemetry, both at 1 MHz. It may change at any time without a glitch; with a signal present the output then settles as the new setting's own response does (about 40 us to 1 mV for the 25 kHz corner) |
+| fsel | in | 0 selects the 25 kHz corner, 1 the 100 kHz corner for charger telemetry, both at 1 MHz. A change of fsel steps the OTAs' sink bias, so both outputs' common mode moves by some tenths of a volt for 6 to 8 clock periods (0.18 to 0.24 V at fast in an own run of the fsel deck, extracted OTA, with the bias step then at the start of phase 2; doc/design_notes.rst), and the differential output by up to 9.71 mV at fast (fsel_mode_glitch, at most 1 mV, unmet; CI run of 2741430). With a signal present the output then settles as the new setting's own response does (about 40 us to 1 mV for the 25 kHz corner) |
 
 ## Benches
 
