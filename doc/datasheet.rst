@@ -490,15 +490,14 @@ input (K5 = K6).
      - 6.2
      - fsel
 
-fsel_mode_glitch and fsel_tester_f0 are unmet at fast and stand in signoff/pending. At a change of
-fs the OTAs' sink bias steps, and each common-mode loop takes 6 to 8 periods to follow it, so the
-outputs' common mode first carries the step (doc/design_notes.rst). The table's glitch figures are
-the largest departures at the fsel deck's four toggles at a held +0.15 V (the first 18 us into the
-held level, the others 5.5 to 8.25 us apart) and hold for those toggles only. The tester reads f0
-about 2% low at tt and slow and 3% low at fast, while the 100 kHz response of the normal mode is
-within 0.04 dB of the z-domain value: the fast record rerun with 0.1 pF on atest instead of the
-tester's 10 pF reads f0 -0.27% and Q -0.18%, so the tester's load on outp through the atest gate
-slows the sampled poles at this corner.
+fsel_mode_glitch and fsel_tester_f0 are unmet at fast and stand in signoff/pending. The glitch
+comes with the common-mode step that the fsel pin row gives (doc/design_notes.rst). The table's
+glitch figures are the largest departures at the fsel deck's four toggles at a held +0.15 V (the
+first 18 us into the held level, the others 5.5 to 8.25 us apart) and hold for those toggles only.
+The tester reads f0 about 2% low at tt and slow and 3% low at fast, while the 100 kHz response of
+the normal mode is within 0.04 dB of the z-domain value: the fast record rerun with 0.1 pF on atest
+instead of the tester's 10 pF reads f0 -0.27% and Q -0.18%, so the tester's load on outp through the
+atest gate slows the sampled poles at this corner.
 
 .. list-table:: The 25 kHz corner (fsel = 0) before the banks (CI run of 4b8103e) and with them (CI run of 934c9f2), extracted OTA; the plan allows 0.02 dB, 0.02% and 10%
    :header-rows: 1
